@@ -1,0 +1,128 @@
+* Power-on reset
+
+.subckt por VIN VDIG VSS VPOR RST_N
+
+* VIN divider
+XRT1 VIN rt1 VSS rppd w=0.5u l=77u b=0  $ 40 kohm units, 1 uA at 1.1 V
+XRT2 rt1 rt2 VSS rppd w=0.5u l=77u b=0
+XRT3 rt2 rt3 VSS rppd w=0.5u l=77u b=0
+XRT4 rt3 rt4 VSS rppd w=0.5u l=77u b=0
+XRT5 rt4 rt5 VSS rppd w=0.5u l=77u b=0
+XRT6 rt5 rt6 VSS rppd w=0.5u l=77u b=0
+XRT7 rt6 rt7 VSS rppd w=0.5u l=77u b=0
+XRT8 rt7 rt8 VSS rppd w=0.5u l=77u b=0
+XRT9 rt8 rt9 VSS rppd w=0.5u l=77u b=0
+XRT10 rt9 rt10 VSS rppd w=0.5u l=77u b=0
+XRT11 rt10 rt11 VSS rppd w=0.5u l=77u b=0
+XRT12 rt11 rt12 VSS rppd w=0.5u l=77u b=0
+XRT13 rt12 DIV VSS rppd w=0.5u l=77u b=0
+
+XRL1 DIV rl1 VSS rppd w=0.5u l=77u b=0  $ 12 of 25 units: 0.833 V rising
+XRL2 rl1 rl2 VSS rppd w=0.5u l=77u b=0
+XRL3 rl2 rl3 VSS rppd w=0.5u l=77u b=0
+XRL4 rl3 rl4 VSS rppd w=0.5u l=77u b=0
+XRL5 rl4 rl5 VSS rppd w=0.5u l=77u b=0
+XRL6 rl5 rl6 VSS rppd w=0.5u l=77u b=0
+XRL7 rl6 rl7 VSS rppd w=0.5u l=77u b=0
+XRL8 rl7 rl8 VSS rppd w=0.5u l=77u b=0
+XRL9 rl8 rl9 VSS rppd w=0.5u l=77u b=0
+XRL10 rl9 rl10 VSS rppd w=0.5u l=77u b=0
+XRL11 rl10 rl11 VSS rppd w=0.5u l=77u b=0
+XRL12 rl11 HYS VSS rppd w=0.5u l=77u b=0
+
+XRH1 HYS rh1 VSS rppd w=0.5u l=77u b=0  $ 14 of 27 units: 0.771 V falling
+XRH2 rh1 VSS VSS rppd w=0.5u l=77u b=0
+XMHY HYS BADX VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ shorts 2 units below trip, Ron 2% of one
+
+* Bias current (VIN - VSG) / R
+XMPB PB PB VIN VIN sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ mirror reference, L 2 um
+XRB1 PB rb1 VSS rppd w=0.5u l=77u b=0  $ 1 Mohm: 0.6 uA at 1.1 V
+XRB2 rb1 rb2 VSS rppd w=0.5u l=77u b=0
+XRB3 rb2 rb3 VSS rppd w=0.5u l=77u b=0
+XRB4 rb3 rb4 VSS rppd w=0.5u l=77u b=0
+XRB5 rb4 rb5 VSS rppd w=0.5u l=77u b=0
+XRB6 rb5 rb6 VSS rppd w=0.5u l=77u b=0
+XRB7 rb6 rb7 VSS rppd w=0.5u l=77u b=0
+XRB8 rb7 rb8 VSS rppd w=0.5u l=77u b=0
+XRB9 rb8 rb9 VSS rppd w=0.5u l=77u b=0
+XRB10 rb9 rb10 VSS rppd w=0.5u l=77u b=0
+XRB11 rb10 rb11 VSS rppd w=0.5u l=77u b=0
+XRB12 rb11 rb12 VSS rppd w=0.5u l=77u b=0
+XRB13 rb12 rb13 VSS rppd w=0.5u l=77u b=0
+XRB14 rb13 rb14 VSS rppd w=0.5u l=77u b=0
+XRB15 rb14 rb15 VSS rppd w=0.5u l=77u b=0
+XRB16 rb15 rb16 VSS rppd w=0.5u l=77u b=0
+XRB17 rb16 rb17 VSS rppd w=0.5u l=77u b=0
+XRB18 rb17 rb18 VSS rppd w=0.5u l=77u b=0
+XRB19 rb18 rb19 VSS rppd w=0.5u l=77u b=0
+XRB20 rb19 rb20 VSS rppd w=0.5u l=77u b=0
+XRB21 rb20 rb21 VSS rppd w=0.5u l=77u b=0
+XRB22 rb21 rb22 VSS rppd w=0.5u l=77u b=0
+XRB23 rb22 rb23 VSS rppd w=0.5u l=77u b=0
+XRB24 rb23 rb24 VSS rppd w=0.5u l=77u b=0
+XRB25 rb24 VSS VSS rppd w=0.5u l=77u b=0
+
+* Comparator, PMOS pair at 0.4 V
+XMPT TAIL PB VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ tail I_b/2
+XMP1 DM DIV TAIL TAIL sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ W.L 4 um2, sigma 2 mV, weak inversion
+XMP2 OA VPOR TAIL TAIL sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ W.L 4 um2, sigma 2 mV, weak inversion
+XMN1 DM DM VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ W.L 4 um2 mirror
+XMN2 OA DM VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ W.L 4 um2 mirror
+
+* Gain stage, fault is high
+XMP3 BADX PB VIN VIN sg13_lv_pmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ load I_b/4, also wins at low VIN
+XMN3 BADX OA VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ sinks 2x the load at balance
+
+* Undervoltage clamp
+XMPU UVOK VSS VIN VIN sg13_lv_pmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ overtakes the stack above ~0.6 V
+XMNU1 UVOK VIN U1 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ lower VTN wins at low VIN
+XMNU2 U1 VIN U2 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ stack of 8, W/L 1/533
+XMNU3 U2 VIN U3 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ stack of 8, W/L 1/533
+XMNU4 U3 VIN U4 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ stack of 8, W/L 1/533
+XMNU5 U4 VIN U5 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ stack of 8, W/L 1/533
+XMNU6 U5 VIN U6 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ stack of 8, W/L 1/533
+XMNU7 U6 VIN U7 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ stack of 8, W/L 1/533
+XMNU8 U7 VIN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ stack of 8, W/L 1/533
+XMPUI UVB UVOK VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
+XMNUI UVB UVOK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
+
+* VDIG sense, gates only
+XMPV VDB PB VIN VIN sg13_lv_pmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ pull-up I_b/4
+XMNV VDB VDIG VS1 VSS sg13_lv_nmos w=0.15u l=8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ weak stack: trip above VTN
+XMNV2 VS1 VDIG VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ weak stack: trip above VTN
+
+* All conditions good
+XMP5A G1 BADX VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ NOR3
+XMP5B G2 UVB G1 VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ NOR3
+XMP5C GOOD VDB G2 VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ NOR3
+XMN5A GOOD BADX VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ NOR3
+XMN5B GOOD UVB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ NOR3
+XMN5C GOOD VDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ NOR3
+XMP6 BAD GOOD VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ inverter
+XMN6 BAD GOOD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
+
+* Release delay
+XRD1 GOOD rd1 VSS rppd w=0.5u l=77u b=0  $ 480 kohm with 1 pF: 0.33 us to VIN/2
+XRD2 rd1 rd2 VSS rppd w=0.5u l=77u b=0
+XRD3 rd2 rd3 VSS rppd w=0.5u l=77u b=0
+XRD4 rd3 rd4 VSS rppd w=0.5u l=77u b=0
+XRD5 rd4 rd5 VSS rppd w=0.5u l=77u b=0
+XRD6 rd5 rd6 VSS rppd w=0.5u l=77u b=0
+XRD7 rd6 rd7 VSS rppd w=0.5u l=77u b=0
+XRD8 rd7 rd8 VSS rppd w=0.5u l=77u b=0
+XRD9 rd8 rd9 VSS rppd w=0.5u l=77u b=0
+XRD10 rd9 rd10 VSS rppd w=0.5u l=77u b=0
+XRD11 rd10 rd11 VSS rppd w=0.5u l=77u b=0
+XRD12 rd11 DLY VSS rppd w=0.5u l=77u b=0
+XCD DLY VSS cap_cmim w=25.8u l=25.8u  $ 1 pF
+XMND DLY BAD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ fast discharge on a fault
+
+* Output gate and driver
+XMP7A RSTB DLY VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ NAND2
+XMP7B RSTB GOOD VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ NAND2
+XMN7A RSTB DLY N7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ NAND2
+XMN7B N7 GOOD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ NAND2
+XMP8 RST_N RSTB VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ 20 fF + 4 gates in < 1 ns
+XMN8 RST_N RSTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ 20 fF + 4 gates in < 1 ns
+
+.ends por

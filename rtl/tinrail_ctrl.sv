@@ -1,0 +1,377 @@
+// tinrail controller
+
+module tinrail_ctrl #(
+  parameter int UNITS       = 128,
+  parameter int KICK        = 2,     // proportional kick, fine units
+  parameter int HOLDOFF     = 3,     // clocks between integral steps in one direction
+  parameter int RUN_COARSE  = 6,     // same-side decisions before coarse steps
+  parameter int COARSE_STEP = 8,
+  parameter int RELOAD      = 1,     // midpoint reload when coarse steps end
+  parameter int CALM        = 32,    // clocks after a coarse run within which a reversal halves the step
+  parameter int SR_PERIOD   = 8,     // slew-rate detector interval, clocks
+  parameter int SR_K        = 4,
+  parameter int SR_QUALIFY  = 4,     // quiet intervals before burst mode
+  parameter int TURN_HYST   = 2,     // count change that confirms a turning point
+  parameter int RESIDUAL    = 3      // integral count span in one locked period that forces a relearn
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             hi,
+  input  logic             lo,
+  input  logic             burst_en,
+  output logic [UNITS-1:0] sw,
+  output logic             lock
+);
+
+  localparam int QW = $clog2(UNITS + 1);
+  localparam int TW = 11;
+  localparam int AW = TW + 4;
+  localparam logic [TW-1:0] TFULL = '1;
+  localparam logic [3:0] RUN_LAST = 4'(RUN_COARSE - 1);
+  localparam logic [QW-1:0] HYST = QW'(TURN_HYST);
+  localparam logic [QW-1:0] RES_LIMIT = QW'(RESIDUAL);
+  localparam logic signed [4:0] K_POS = 5'(SR_K);
+  localparam logic signed [4:0] K_NEG = -5'(SR_K);
+  localparam logic signed [QW+3:0] ONE = (QW+4)'(1);
+  localparam logic signed [QW+3:0] FULL = (QW+4)'(UNITS);
+
+  typedef enum logic [1:0] {SIDE_IN, SIDE_LO, SIDE_HI} side_t;
+  typedef enum logic [1:0] {BURST_OFF, BURST_LEARN, BURST_LOCK} burst_t;
+
+  // Reset synchroniser
+  logic [1:0] rst_pipe;
+  logic       rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rst_pipe <= 2'b00;
+    else        rst_pipe <= {rst_pipe[0], 1'b1};
+
+  assign rst_sync_n = rst_pipe[1];
+
+  // State
+  logic              hi_q, lo_q;
+  side_t             side, side_d;
+  logic [3:0]        run, run_d;
+  logic [1:0]        holdoff, holdoff_d;
+  logic              coarse, coarse_d, coarse_up, coarse_up_d;
+  logic [3:0]        coarse_size, coarse_size_d;
+  logic [5:0]        calm, calm_d;
+  logic [QW-1:0]     q_n, q_n_d, q_trip, q_trip_d;
+  logic signed [3:0] kick, kick_d;
+
+  logic [2:0]        sr_clock, sr_clock_d;
+  logic signed [4:0] sr_acc, sr_acc_d;
+  logic [2:0]        quiet, quiet_d;
+
+  burst_t            burst, burst_d;
+  logic [QW-1:0]     q_bst, q_bst_d, seg_n, seg_n_d, seg_step, seg_step_d;
+  logic              seg_up, seg_up_d;
+  logic [AW-1:0]     seg_acc, seg_acc_d;
+  logic [TW-1:0]     t_fall, t_fall_d, t_rise, t_rise_d;
+  logic [TW-1:0]     now, t_max, t_max_d, t_min, t_min_d, idle, idle_d;
+  logic [QW-1:0]     q_max, q_max_d, q_min, q_min_d, res_max, res_max_d, res_min, res_min_d;
+  logic              rising, rising_d, have_fall, have_fall_d;
+
+  // Decisions
+  // HI and LO are registered alone, so that the comparator keeps its whole half clock.
+  logic above, below, in_window;
+  assign above  = hi_q & ~lo_q;
+  assign below  = lo_q & ~hi_q;
+  assign in_window = ~(above | below);   // both set is an offset-inverted window: hold
+
+  function automatic logic [QW-1:0] clamp(input logic signed [QW+3:0] value);
+    if (value < 0)          return '0;
+    else if (value > FULL)  return QW'(UNITS);
+    else                    return value[QW-1:0];
+  endfunction
+
+  // Ramp of n steps over t clocks: the first third at 2/3, the middle at 1, the last third at 4/3 of t/n
+  function automatic logic [2:0] weight(input logic [QW-1:0] step, input logic [QW-1:0] n);
+    logic [QW-1:0] third;
+    third = n / 3;
+    if (step < third)           return 3'd2;
+    else if (step >= n - third) return 3'd4;
+    else                        return 3'd3;
+  endfunction
+
+  logic step_up, step_down, go_coarse, end_coarse, transient, leave_burst;
+  logic [AW-1:0] seg_need, seg_sum;
+  logic signed [QW+3:0] q_value;
+  logic [QW-1:0] q_out;
+
+  always_comb begin
+    // Loop law
+    step_up    = 1'b0;
+    step_down  = 1'b0;
+    go_coarse  = 1'b0;
+    end_coarse = 1'b0;
+    if (below) begin
+      if (side != SIDE_LO) begin
+        step_up    = 1'b1;
+        end_coarse = coarse;
+      end else if (!coarse && run >= RUN_LAST) begin
+        go_coarse = 1'b1;
+      end else if (!coarse && holdoff == 0) begin
+        step_up = 1'b1;
+      end
+    end else if (above) begin
+      if (side != SIDE_HI) begin
+        step_down  = 1'b1;
+        end_coarse = coarse;
+      end else if (!coarse && run >= RUN_LAST) begin
+        go_coarse = 1'b1;
+      end else if (!coarse && holdoff == 0) begin
+        step_down = 1'b1;
+      end
+    end else begin
+      end_coarse = coarse;
+    end
+
+    if (in_window)  side_d = SIDE_IN;
+    else if (below) side_d = SIDE_LO;
+    else            side_d = SIDE_HI;
+    run_d     = in_window ? 4'd0 : (side_d != side) ? 4'd1 : (run == 4'd15) ? run : run + 1;
+    kick_d    = in_window ? 4'sd0 : (side_d != side) ? (below ? 4'(KICK) : -4'(KICK)) : kick;
+    holdoff_d = (step_up || step_down) ? 2'(HOLDOFF - 1) : (holdoff != 0) ? holdoff - 1 : holdoff;
+    coarse_d  = go_coarse ? 1'b1 : end_coarse ? 1'b0 : coarse;
+    q_trip_d  = go_coarse ? q_n : q_trip;
+    coarse_up_d = go_coarse ? below : coarse_up;
+    calm_d    = (coarse || go_coarse) ? 6'd0 : (calm == 6'd63) ? calm : calm + 1;
+
+    // A coarse run soon after another halves the step, so that the swings die out
+    coarse_size_d = coarse_size;
+    if (go_coarse)
+      coarse_size_d = (calm < 6'(CALM)) ? ((coarse_size > 4'd1) ? coarse_size >> 1 : coarse_size) : 4'(COARSE_STEP);
+
+    q_value = $signed({4'b0000, q_n});
+    if (end_coarse && RELOAD != 0)
+      // Coarse steps end past the balance by about as much as they started short of it.
+      q_value = ($signed({4'b0000, q_trip}) + q_value + ONE) >>> 1;
+    if (step_up)
+      q_value = q_value + ONE;
+    else if (step_down)
+      q_value = q_value - ONE;
+    else if ((coarse_d || go_coarse) && below)
+      q_value = q_value + $signed({{QW{1'b0}}, coarse_size_d});
+    else if ((coarse_d || go_coarse) && above)
+      q_value = q_value - $signed({{QW{1'b0}}, coarse_size_d});
+    q_n_d = clamp(q_value);
+
+    // Slew-rate detector: integral steps only
+    sr_clock_d = (sr_clock == 3'(SR_PERIOD - 1)) ? 3'd0 : sr_clock + 1;
+    transient  = (sr_clock == 3'(SR_PERIOD - 1)) && (sr_acc > K_POS || sr_acc < K_NEG);
+    if (sr_clock == 3'(SR_PERIOD - 1))
+      sr_acc_d = 5'sd0;
+    else if (step_up && sr_acc != 5'sd15)
+      sr_acc_d = sr_acc + 1;
+    else if (step_down && sr_acc != -5'sd15)
+      sr_acc_d = sr_acc - 1;
+    else
+      sr_acc_d = sr_acc;
+    if (transient || coarse || go_coarse)
+      quiet_d = 3'd0;
+    else if (sr_clock == 3'(SR_PERIOD - 1) && quiet != 3'(SR_QUALIFY))
+      quiet_d = quiet + 1;
+    else
+      quiet_d = quiet;
+
+    // Burst mode ends on a transient, on coarse steps, or with VOUT high and no integral count left
+    leave_burst = (burst != BURST_OFF) &&
+                  (!burst_en || transient || go_coarse || coarse || (above && q_n == 0));
+
+    burst_d     = burst;
+    q_bst_d     = q_bst;
+    seg_n_d     = seg_n;
+    seg_step_d  = seg_step;
+    seg_up_d    = seg_up;
+    seg_acc_d   = seg_acc;
+    t_fall_d    = t_fall;
+    t_rise_d    = t_rise;
+    t_max_d     = t_max;
+    t_min_d     = t_min;
+    q_max_d     = q_max;
+    q_min_d     = q_min;
+    rising_d    = rising;
+    have_fall_d = have_fall;
+    res_max_d   = res_max;
+    res_min_d   = res_min;
+    idle_d      = (idle == TFULL) ? idle : idle + 1;
+    seg_need    = '0;
+    seg_sum     = '0;
+
+    if (leave_burst || burst == BURST_OFF) begin
+      if (!leave_burst && burst_en && quiet == 3'(SR_QUALIFY) && !coarse)
+        burst_d = BURST_LEARN;
+      else
+        burst_d = BURST_OFF;
+      q_bst_d     = '0;
+      rising_d    = 1'b1;
+      have_fall_d = 1'b0;
+      q_max_d     = q_n;
+      q_min_d     = q_n;
+      t_max_d     = now;
+      t_min_d     = now;
+      idle_d      = '0;
+    end else if (burst == BURST_LEARN) begin
+      // Turning points of the integral count, each confirmed by a change of TURN_HYST
+      if (rising) begin
+        if (q_n > q_max) begin
+          q_max_d = q_n;
+          t_max_d = now;
+        end
+        if (q_n + HYST <= q_max) begin
+          rising_d    = 1'b0;
+          t_fall_d    = t_max - t_min;
+          have_fall_d = 1'b1;
+          q_min_d     = q_n;
+          t_min_d     = now;
+          idle_d      = '0;
+        end
+      end else begin
+        if (q_n < q_min) begin
+          q_min_d = q_n;
+          t_min_d = now;
+        end
+        if (q_n >= q_min + HYST) begin
+          rising_d = 1'b1;
+          t_rise_d = t_min - t_max;
+          q_max_d  = q_n;
+          t_max_d  = now;
+          idle_d   = '0;
+          // Lock after one whole period: the segment takes over what the count has risen since the minimum
+          if (have_fall && t_fall != 0 && q_max > q_min) begin
+            burst_d    = BURST_LOCK;
+            seg_n_d    = q_max - q_min;
+            q_n_d      = q_min;
+            q_bst_d    = q_n - q_min;
+            seg_step_d = q_n - q_min;
+            seg_up_d   = 1'b1;
+            seg_acc_d  = '0;
+            res_max_d  = q_min;
+            res_min_d  = q_min;
+          end
+        end
+      end
+      if (idle == TFULL)
+        have_fall_d = 1'b0;
+    end else begin
+      // Segment steps, timed by the accumulator
+      seg_need = AW'(seg_up ? t_fall : t_rise) * AW'(weight(seg_step, seg_n));
+      seg_sum  = seg_acc + AW'(3 * seg_n);
+      if (seg_step >= seg_n) begin
+        seg_up_d   = ~seg_up;
+        seg_step_d = '0;
+        seg_acc_d  = '0;
+      end else if (seg_sum >= seg_need) begin
+        q_bst_d    = seg_up ? q_bst + 1 : q_bst - 1;
+        seg_step_d = seg_step + 1;
+        seg_acc_d  = seg_sum - seg_need;
+        if (seg_step + 1 == seg_n) begin
+          seg_up_d   = ~seg_up;
+          seg_step_d = '0;
+          seg_acc_d  = '0;
+        end
+      end else begin
+        seg_acc_d = seg_sum;
+      end
+      res_max_d = (q_n > res_max) ? q_n : res_max;
+      res_min_d = (q_n < res_min) ? q_n : res_min;
+
+      // A whole segment period done: a large residual in the integral count means it no longer fits
+      if (!seg_up && seg_up_d) begin
+        res_max_d = q_n;
+        res_min_d = q_n;
+        if (res_max - res_min >= RES_LIMIT) begin
+          burst_d     = BURST_LEARN;
+          q_bst_d     = '0;
+          rising_d    = 1'b1;
+          have_fall_d = 1'b0;
+          q_max_d     = q_n;
+          q_min_d     = q_n;
+          t_max_d     = now;
+          t_min_d     = now;
+          idle_d      = '0;
+        end
+      end
+    end
+
+    q_out = clamp($signed({4'b0000, q_n_d}) + $signed({4'b0000, q_bst_d}) + $signed({{QW{kick_d[3]}}, kick_d}));
+  end
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      hi_q      <= 1'b1;
+      lo_q      <= 1'b0;
+      side      <= SIDE_IN;
+      run       <= '0;
+      holdoff   <= '0;
+      coarse    <= 1'b0;
+      q_n       <= '0;
+      q_trip    <= '0;
+      coarse_up <= 1'b0;
+      coarse_size <= 4'(COARSE_STEP);
+      calm      <= 6'd63;
+      kick      <= '0;
+      sr_clock  <= '0;
+      sr_acc    <= '0;
+      quiet     <= '0;
+      burst     <= BURST_OFF;
+      q_bst     <= '0;
+      seg_n     <= '0;
+      seg_step  <= '0;
+      seg_up    <= 1'b1;
+      seg_acc   <= '0;
+      t_fall    <= '0;
+      t_rise    <= '0;
+      now       <= '0;
+      t_max     <= '0;
+      t_min     <= '0;
+      idle      <= '0;
+      q_max     <= '0;
+      q_min     <= '0;
+      res_max   <= '0;
+      res_min   <= '0;
+      rising    <= 1'b1;
+      have_fall <= 1'b0;
+      sw        <= '0;
+      lock      <= 1'b0;
+    end else begin
+      hi_q      <= hi;
+      lo_q      <= lo;
+      side      <= side_d;
+      run       <= run_d;
+      holdoff   <= holdoff_d;
+      coarse    <= coarse_d;
+      q_n       <= q_n_d;
+      q_trip    <= q_trip_d;
+      coarse_up <= coarse_up_d;
+      coarse_size <= coarse_size_d;
+      calm      <= calm_d;
+      kick      <= kick_d;
+      sr_clock  <= sr_clock_d;
+      sr_acc    <= sr_acc_d;
+      quiet     <= quiet_d;
+      burst     <= burst_d;
+      q_bst     <= q_bst_d;
+      seg_n     <= seg_n_d;
+      seg_step  <= seg_step_d;
+      seg_up    <= seg_up_d;
+      seg_acc   <= seg_acc_d;
+      t_fall    <= t_fall_d;
+      t_rise    <= t_rise_d;
+      now       <= now + 1;
+      t_max     <= t_max_d;
+      t_min     <= t_min_d;
+      idle      <= idle_d;
+      q_max     <= q_max_d;
+      q_min     <= q_min_d;
+      res_max   <= res_max_d;
+      res_min   <= res_min_d;
+      rising    <= rising_d;
+      have_fall <= have_fall_d;
+      for (int i = 0; i < UNITS; i++)
+        sw[i] <= (i < int'(q_out));
+      lock      <= (burst_d == BURST_LOCK);
+    end
+
+endmodule
