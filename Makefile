@@ -5,10 +5,14 @@ BUILD      := build
 RTL        := rtl/tinrail_ctrl.sv
 COSIM_SO   := $(BUILD)/rtl/tinrail_cosim.so
 CORNERS    := ss tt ff
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS       ?= $(shell nproc)
+PYTHON     ?= python3
+VENV       := $(BUILD)/venv
 
-.PHONY: all rtl lint ctrl-bench check sim clean
+.PHONY: all rtl netlists netlists-check lint ctrl-bench test-measure signoff pending check sim sim-cost clean
 
-all: rtl
+all: rtl netlists-check
 
 # Controller as a d_cosim library
 # vlnggen names the library after its first .v argument and must run in a folder of its own.
@@ -19,6 +23,22 @@ $(COSIM_SO): rtl/tinrail_cosim.v $(RTL)
 	cp rtl/tinrail_cosim.v $(RTL) $(BUILD)/rtl/
 	cd $(BUILD)/rtl && ngspice vlnggen tinrail_cosim.v tinrail_ctrl.sv > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
 	test -f $@
+
+# Generated netlists: the array's 128 units and the top level's control lines
+netlists:
+	$(PYTHON) circuits/gen_sw_array.py
+	$(PYTHON) circuits/gen_tinrail.py
+
+# Regenerate into a scratch folder and compare with the committed netlists
+netlists-check:
+	@mkdir -p $(BUILD)/netlists
+	@$(PYTHON) circuits/gen_sw_array.py --out $(BUILD)/netlists/sw_array.sp
+	@$(PYTHON) circuits/gen_tinrail.py --out $(BUILD)/netlists/tinrail.sp
+	@for file in sw_array tinrail; do \
+	  cmp -s $(BUILD)/netlists/$$file.sp circuits/$$file.sp \
+	    || { echo "circuits/$$file.sp differs from its generator's output: run make netlists"; exit 1; }; \
+	done
+	@echo "generated netlists match their generators"
 
 lint:
 	verilator --lint-only -Wall rtl/tinrail_cosim.v $(RTL)
@@ -32,7 +52,39 @@ ctrl-bench: $(BUILD)/tb/ctrl_tb.vvp
 	@status=0; for corner in $(CORNERS); do \
 	  echo "== controller bench, $$corner plant"; \
 	  vvp -n $< +corner=$$corner | tee $(BUILD)/tb/ctrl_$$corner.log || status=1; \
+	  grep -q '^[0-9]* passed, 0 failed' $(BUILD)/tb/ctrl_$$corner.log || status=1; \
 	done; exit $$status
+
+# Tests of the bench measurements
+test-measure:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+# The whole sign-off on every configuration, with its wall and CPU time
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  TIMEFORMAT="signoff run $$config: wall %R s, CPU %U s user + %S s system"; \
+	  time signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+check: all lint ctrl-bench test-measure signoff pending
+
+# Ripple at tt with a plot of VOUT and LOCK
+$(VENV)/bin/python:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
+
+sim: rtl $(VENV)/bin/python
+	signoff sim signoff/tinrail.toml ripple --corner tt
+	$(VENV)/bin/python benches/plot_ripple.py $(BUILD)/signoff/tinrail.sim.ripple/spec/ripple/tt_*/waves.txt doc/ripple_tt.png "ripple condition, tt, schematic (make sim)"
+
+# CPU seconds per simulated microsecond of the ripple deck at tt, from ngspice's own accounting
+sim-cost: rtl
+	signoff sim signoff/tinrail.toml sim_cost --corner tt
+	$(PYTHON) benches/sim_cost.py $(BUILD)/signoff/tinrail.sim.sim_cost/spec/sim_cost/tt*/run.log
 
 clean:
 	rm -rf $(BUILD)

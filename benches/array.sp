@@ -53,9 +53,34 @@ Cout vout2 esr 4.7n
 Resr esr 0 50m
 Iload vout2 0 10m
 
+* arrays 3 and 4: every unit on, VOUT at VIN so that the switches carry nothing;
+* the VIN current is the gate buffers' crow-bar at the two crossed supplies
+Vin3 vin3 0 1.32
+X3 vin3 vin3 0 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3
++ swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3
++ swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3
++ swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3
++ swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3
++ swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3
++ swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3
++ swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3 swon3
++ swon3 swon3 sw_array
+Vsw3 swon3 0 1.08
+Vin4 vin4 0 0.95
+X4 vin4 vin4 0 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4
++ swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4
++ swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4
++ swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4
++ swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4
++ swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4
++ swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4
++ swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4 swon4
++ swon4 swon4 sw_array
+Vsw4 swon4 0 1.32
+
 .control
 set num_threads=1
-save i(vin1) i(vf) i(vs48) v(sw48) v(x1.xu48.gate) v(vin2) v(vout2) v(sup1) v(drv48)
+save i(vin3) i(vin4) i(vin1) i(vf) i(vs48) v(sw48) v(x1.xu48.gate) v(vin2) v(vout2) v(sup1) v(drv48)
 tran 10p 45n 0 20p
 
 * supply levels as run
@@ -110,6 +135,14 @@ meas tran vinall avg v(vin2) from=40n to=45n
 meas tran voutall avg v(vout2) from=40n to=45n
 let r_all_ohm = (vinall-voutall)/10m
 
+* crow-bar of all 128 gate buffers, VIN 1.32 V with SW 1.08 V, and VIN 0.95 V with SW 1.32 V
+meas tran icb_hi avg i(vin3) from=40n to=45n
+meas tran icb_lo avg i(vin4) from=40n to=45n
+let crowbar_132_108_ua = -icb_hi*1e6
+let crowbar_095_132_ua = -icb_lo*1e6
+
+echo "crowbar_132_108_ua = $&crowbar_132_108_ua"
+echo "crowbar_095_132_ua = $&crowbar_095_132_ua"
 echo "i_fine_ma = $&i_fine_ma"
 echo "i_coarse_ma = $&i_coarse_ma"
 echo "r_all_ohm = $&r_all_ohm"

@@ -1,10 +1,12 @@
 * tinrail on its board
-* Shared by the top-level benches: each defines the node vsource (VIN before its
-* 0.1 ohm), the load on vout and the analysis.
+* Shared by the top-level benches: each defines the node vsource (the buck's
+* output before its 0.1 ohm), the load on vout and the analysis.
 .include ../circuits/tinrail.sp
 
 * supplies, reference and clock
 RIN vsource vin 0.1
+RSTRAPIN vin vin_core 1
+CSTRAPIN vin_core 0 1p
 VDIG vdig 0 {vdig}
 VREFSRC vref_src 0 1.2
 RREF vref_src vref 100
@@ -19,5 +21,5 @@ CSTRAP vout_core 0 1p
 CPKG vout vesr 4.7n
 RESR vesr 0 0.05
 
-XDUT vin vdig 0 vout_core vref clk burst_en lock tinrail
+XDUT vin_core vdig 0 vout_core vref clk burst_en lock tinrail
 CLOCKLOAD lock 0 10f

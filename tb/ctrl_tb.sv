@@ -159,8 +159,7 @@ module ctrl_tb;
     string line;
     fd = $fopen(path, "r");
     if (fd == 0) begin
-      $display("FAIL cannot read the list of known misses %s", path);
-      $finish(1);
+      $fatal(1, "cannot read the list of known misses %s", path);
     end
     while (!$feof(fd)) begin
       code = $fgets(line, fd);
@@ -320,8 +319,7 @@ module ctrl_tb;
     else if (corner == "ff")
       i_coarse = 1.30e-3;
     else begin
-      $display("FAIL unknown corner %s", corner);
-      $finish(1);
+      $fatal(1, "unknown corner %s", corner);
     end
     i_fine = i_coarse / 4.0;
     g_coarse = i_coarse / 0.3;
@@ -344,7 +342,8 @@ module ctrl_tb;
 
     $display("%0d passed, %0d failed", passed, failed);
     if (missed != 0) $display("%0d listed misses", missed);
-    $finish(failed != 0);
+    if (failed != 0) $fatal(1, "%0d checks failed", failed);
+    $finish;
   end
 
 endmodule

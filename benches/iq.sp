@@ -1,0 +1,26 @@
+* tinrail quiescent current from VIN at light load
+.param burst=1 iload=0.2m
+.include board.sp
+
+* buck output, DC
+VIN vsource 0 {vdd}
+
+* load through a sense source
+VSENSE vout vload 0
+BLOAD vload 0 I={iload}*min(1, max(V(vload), 0)/0.7)
+
+* start near the operating point, controller released about 50 ns in
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
+
+.save v(vout) v(vesr) v(vout_core) i(vin) i(vsense)
+.tran 1n 2u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata waves.txt i(vin) i(vsense) v(vout) v(vesr) v(vout_core)
+.endc
+
+.end

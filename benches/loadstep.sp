@@ -1,0 +1,26 @@
+* tinrail load step: 1 to 5 mA with a 100 ns edge
+.param burst=1
+.include board.sp
+
+* buck output, DC
+VIN vsource 0 {vdd}
+
+* load current in mA, stepped once the loop has settled
+VSTEP istep 0 PWL(0 1 1.5u 1 1.6u 5)
+BLOAD vout 0 I=1e-3*V(istep)*min(1, max(V(vout), 0)/0.7)
+
+* start near the operating point, controller released about 50 ns in
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
+
+.save v(vout) v(istep)
+.tran 1n 3u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata waves.txt v(vout) v(istep)
+.endc
+
+.end

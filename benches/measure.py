@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+# Top-level bench figures
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+VOUT_TARGET = 0.8
+SETTLE_BAND = 0.01
+RIPPLE_PERIOD = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line names no vectors")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} vectors")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def vector(waves, name):
+    if name not in waves:
+        raise MeasureError(f"the waveforms hold no {name}")
+    return waves[name]
+
+
+def value_at(time, values, t):
+    """Linear interpolation at t, which must lie within the data."""
+    if t < time[0] or t > time[-1]:
+        raise MeasureError(f"{t:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= t:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (t - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def window(time, values, start, stop):
+    """The samples within [start, stop], with interpolated end points."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start:.4g} to {stop:.4g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the run, which ends at {time[-1]:.4g} s")
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(time, values, stop)))
+    return points
+
+
+def mean(time, values, start, stop):
+    """Time average, trapezoidal, over [start, stop]."""
+    points = window(time, values, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def minimum(time, values, start, stop):
+    return min(v for _, v in window(time, values, start, stop))
+
+
+def maximum(time, values, start, stop):
+    return max(v for _, v in window(time, values, start, stop))
+
+
+def peak_to_peak(time, values, start, stop):
+    return maximum(time, values, start, stop) - minimum(time, values, start, stop)
+
+
+def crossing(time, values, level, rising, after=None):
+    """First time after `after` at which values cross level in the given sense, or None."""
+    for index in range(1, len(time)):
+        if after is not None and time[index] <= after:
+            continue
+        v0, v1 = values[index - 1], values[index]
+        if (rising and v0 < level <= v1) or (not rising and v0 > level >= v1):
+            t0, t1 = time[index - 1], time[index]
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    return None
+
+
+def ripple(waves):
+    """Lock time, p-p over two periods from one period after LOCK, and the mean error."""
+    time = vector(waves, "time")
+    vout = vector(waves, "v(vout)")
+    lock = vector(waves, "v(lock)")
+    level = vector(waves, "v(vdig)")[0] / 2
+    figures, notes = {}, []
+
+    # LOCK must already be high at the first time point to count from there
+    t_lock = time[0] if lock[0] >= level else crossing(time, lock, level, rising=True)
+    if t_lock is None:
+        notes.append("LOCK never rose, so there is no ripple figure")
+    elif t_lock + RIPPLE_PERIOD + 2 * RIPPLE_PERIOD > time[-1]:
+        notes.append(f"LOCK rose at {t_lock * 1e6:.3f} us, too late for two ripple periods after one more")
+        figures["lock_us"] = t_lock * 1e6
+    else:
+        start = t_lock + RIPPLE_PERIOD
+        figures["lock_us"] = t_lock * 1e6
+        figures["vout_pp_mv"] = peak_to_peak(time, vout, start, start + 2 * RIPPLE_PERIOD) * 1e3
+        t_lost = crossing(time, lock, level, rising=False, after=t_lock)
+        if t_lost is not None:
+            notes.append(f"LOCK fell again at {t_lost * 1e6:.3f} us")
+
+    # Mean over the last two whole ripple periods
+    end = time[-1]
+    figures["vout_err_mv"] = abs(mean(time, vout, end - 2 * RIPPLE_PERIOD, end) - VOUT_TARGET) * 1e3
+    return figures, notes
+
+
+def regulation(waves, span):
+    """Mean VOUT and its p-p over the last `span` seconds."""
+    time = vector(waves, "time")
+    vout = vector(waves, "v(vout)")
+    end = time[-1]
+    return {
+        "vout_mean_v": mean(time, vout, end - span, end),
+        "vout_pp_mv": peak_to_peak(time, vout, end - span, end) * 1e3,
+    }, []
+
+
+def dropout(waves, span):
+    """Lowest VOUT over the last `span` seconds."""
+    time = vector(waves, "time")
+    vout = vector(waves, "v(vout)")
+    end = time[-1]
+    return {"vout_min_v": minimum(time, vout, end - span, end)}, []
+
+
+def loadstep(waves, before, settle):
+    """Dip below the level before the step, the peak after the dip, and p-p once settled."""
+    time = vector(waves, "time")
+    vout = vector(waves, "v(vout)")
+    step = vector(waves, "v(istep)")
+    middle = (step[0] + step[-1]) / 2
+    t_step = crossing(time, step, middle, rising=step[-1] > step[0])
+    if t_step is None:
+        raise MeasureError("the load never stepped")
+    t_start = t_step
+    level = mean(time, vout, t_start - before, t_start)
+
+    # Lowest point within the settling time, then the highest after it
+    points = window(time, vout, t_start, t_start + settle)
+    t_low, v_low = min(points, key=lambda point: point[1])
+    v_high = max(v for t, v in points if t >= t_low)
+    end = time[-1]
+    if end - (t_start + settle) < 0.2e-6:
+        raise MeasureError("the run ends too soon after the settling time for a settled p-p")
+    return {
+        "undershoot_mv": (level - v_low) * 1e3,
+        "overshoot_mv": max(0.0, v_high - level) * 1e3,
+        "settled_pp_mv": peak_to_peak(time, vout, t_start + settle, end) * 1e3,
+    }, [f"step at {t_step * 1e6:.3f} us, lowest point {(t_low - t_step) * 1e9:.0f} ns after it"]
+
+
+def startup(waves, final_span):
+    """Settling from RST_N release to within 10 mV of final VOUT, the overshoot, and each comparator's first decision."""
+    time = vector(waves, "time")
+    vout = vector(waves, "v(vout)")
+    vin = vector(waves, "v(vin)")
+    rst_n = vector(waves, "v(xdut.rst_n)")
+    figures, notes = {}, []
+    end = time[-1]
+
+    # RST_N release at half of VIN
+    half = [v / 2 for v in vin]
+    difference = [r - h for r, h in zip(rst_n, half)]
+    t_release = crossing(time, difference, 0.0, rising=True)
+    if t_release is None:
+        raise MeasureError("RST_N never rose above half of VIN")
+    final = mean(time, vout, end - final_span, end)
+
+    # Last time outside the band; still outside within the final span means not settled
+    t_out = None
+    for t, v in zip(time, vout):
+        if t > t_release and abs(v - final) > SETTLE_BAND:
+            t_out = t
+    if t_out is None:
+        figures["settle_us"] = 0.0
+    elif t_out > end - final_span:
+        notes.append("VOUT is not within 10 mV of its final value before the final span, so there is no settling figure")
+    else:
+        figures["settle_us"] = (t_out - t_release) * 1e6
+    figures["overshoot_mv"] = max(0.0, maximum(time, vout, t_release, end) - final) * 1e3
+    figures["release_us"] = t_release * 1e6
+
+    # First decision after release: HI leaves its cleared 1, LO leaves its cleared 0
+    for name, rising in (("hi", False), ("lo", True)):
+        signal = vector(waves, f"v(xdut.{name})")
+        difference = [s - h for s, h in zip(signal, half)]
+        t_first = crossing(time, difference, 0.0, rising=rising, after=t_release)
+        if t_first is None:
+            notes.append(f"{name.upper()} never left its cleared state")
+        else:
+            figures[f"first_{name}_us"] = (t_first - t_release) * 1e6
+    return figures, notes
+
+
+def iq(waves, span):
+    """Mean VIN current less the load current and the charge stored on VOUT, over the last `span` seconds."""
+    time = vector(waves, "time")
+    end = time[-1]
+    start = end - span
+    i_vin = -mean(time, vector(waves, "i(vin)"), start, end)
+    i_load = mean(time, vector(waves, "i(vsense)"), start, end)
+
+    # The package capacitor behind its ESR, and the strap capacitor
+    package = [v - e for v, e in zip(vector(waves, "v(vout)"), vector(waves, "v(vesr)"))]
+    strap = vector(waves, "v(vout_core)")
+    stored = (4.7e-9 * (value_at(time, package, end) - value_at(time, package, start))
+              + 1e-12 * (value_at(time, strap, end) - value_at(time, strap, start))) / span
+    return {"iq_ua": (i_vin - i_load - stored) * 1e6}, []
+
+
+BENCHES = {
+    "ripple": lambda waves: ripple(waves),
+    "regulation": lambda waves: regulation(waves, 0.5e-6),
+    "dropout": lambda waves: dropout(waves, 0.5e-6),
+    "loadstep": lambda waves: loadstep(waves, 0.3e-6, 1.0e-6),
+    "startup": lambda waves: startup(waves, 0.3e-6),
+    "iq": lambda waves: iq(waves, 1.0e-6),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print a top-level bench's figures from its waveforms.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("waves", nargs="?", help="wrdata file (default: waves.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    path = args.waves or Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt"
+    try:
+        figures, notes = BENCHES[args.bench](read_waves(path))
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,23 @@
+* tinrail regulation: mean VOUT at DC input and load
+.param burst=1 iload=2m
+.include board.sp
+
+* buck output, DC
+VIN vsource 0 {vdd}
+BLOAD vout 0 I={iload}*min(1, max(V(vout), 0)/0.7)
+
+* start near the operating point, controller released about 50 ns in
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
+
+.save v(vout)
+.tran 1n 1.6u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata waves.txt v(vout)
+.endc
+
+.end

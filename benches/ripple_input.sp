@@ -1,0 +1,10 @@
+* Buck output in PFM and the load of the ripple condition
+* Shared by the ripple and sim_cost decks.
+
+* buck output in PFM, 1 MHz triangle around vdd
+VIN vsource 0 PULSE({vdd-0.025} {vdd+0.025} 0 500n 500n 0 1u)
+BLOAD vout 0 I={iload}*min(1, max(V(vout), 0)/0.7)
+
+* start near the operating point; the POR delay capacitor is part charged, so
+* the controller is released inside the run, about 50 ns in
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}

@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+# Tests of the top-level bench figures
+
+import io
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "measure"
+
+
+def triangle(t, period):
+    """-1 at t = 0, +1 at half a period."""
+    x = (t / period) % 1.0
+    return 4 * x - 1 if x < 0.5 else 3 - 4 * x
+
+
+def write(folder, columns, step=1e-9, stop=6e-6):
+    """Write a wrdata-style file of the given functions of time."""
+    names = ["time"] + list(columns)
+    lines = [" ".join(names)]
+    count = int(round(stop / step))
+    for index in range(count + 1):
+        t = index * step
+        lines.append(" ".join(f"{value:.9e}" for value in [t] + [f(t) for f in columns.values()]))
+    path = Path(folder) / "waves.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(bench, path):
+    """Run the command line; return its exit code and the printed figures."""
+    out, err = io.StringIO(), io.StringIO()
+    with redirect_stdout(out), redirect_stderr(err):
+        code = measure.main([bench, str(path)])
+    figures = {}
+    for line in out.getvalue().splitlines():
+        if " = " in line and not line.startswith("note:"):
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return code, figures, out.getvalue() + err.getvalue()
+
+
+class Helpers(unittest.TestCase):
+    def test_mean_of_a_ramp_is_its_middle(self):
+        time = [0.0, 1.0, 3.0, 4.0]
+        values = [0.0, 1.0, 3.0, 4.0]
+        self.assertAlmostEqual(measure.mean(time, values, 1.0, 3.0), 2.0)
+        self.assertAlmostEqual(measure.mean(time, values, 0.5, 3.5), 2.0)
+
+    def test_mean_weights_time_not_samples(self):
+        # Dense samples at 0 V for 1 s and a single interval at 1 V for 3 s
+        time = [i * 0.01 for i in range(101)] + [1.0 + 1e-9, 4.0]
+        values = [0.0] * 101 + [1.0, 1.0]
+        self.assertAlmostEqual(measure.mean(time, values, 0.0, 4.0), 0.75, places=6)
+
+    def test_peak_to_peak_in_both_orders(self):
+        time = [0.0, 1.0, 2.0, 3.0]
+        self.assertAlmostEqual(measure.peak_to_peak(time, [0.0, 5.0, -3.0, 0.0], 0.0, 3.0), 8.0)
+        self.assertAlmostEqual(measure.peak_to_peak(time, [0.0, -3.0, 5.0, 0.0], 0.0, 3.0), 8.0)
+
+    def test_crossing_sense(self):
+        time = [0.0, 1.0, 2.0, 3.0]
+        values = [0.0, 1.0, 0.0, 1.0]
+        self.assertAlmostEqual(measure.crossing(time, values, 0.5, rising=True), 0.5)
+        self.assertAlmostEqual(measure.crossing(time, values, 0.5, rising=False), 1.5)
+        self.assertAlmostEqual(measure.crossing(time, values, 0.5, rising=True, after=1.0), 2.5)
+        self.assertIsNone(measure.crossing(time, values, 2.0, rising=True))
+
+    def test_window_outside_the_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.mean([0.0, 1.0], [0.0, 1.0], 0.5, 1.5)
+
+
+class Inputs(unittest.TestCase):
+    def test_missing_file_fails(self):
+        code, figures, text = run("ripple", CASES / "absent.txt")
+        self.assertEqual(code, 1)
+        self.assertEqual(figures, {})
+        self.assertIn("no waveform file", text)
+
+    def test_garbled_value_fails(self):
+        code, figures, _ = run("ripple", CASES / "garbled.txt")
+        self.assertEqual(code, 1)
+        self.assertEqual(figures, {})
+
+    def test_short_row_fails(self):
+        code, figures, _ = run("ripple", CASES / "short_row.txt")
+        self.assertEqual(code, 1)
+        self.assertEqual(figures, {})
+
+    def test_missing_vector_fails(self):
+        code, figures, text = run("ripple", CASES / "no_lock.txt")
+        self.assertEqual(code, 1)
+        self.assertIn("v(lock)", text)
+
+
+class Ripple(unittest.TestCase):
+    def waves(self, folder, t_lock, amplitude, offset=0.0, falling_lock=False):
+        def lock(t):
+            high = t >= t_lock
+            return 1.2 * (not high if falling_lock else high)
+        return write(folder, {
+            "v(vout)": lambda t: 0.8 + offset + amplitude / 2 * triangle(t, 1e-6),
+            "v(lock)": lock,
+            "v(vdig)": lambda t: 1.2,
+        }, step=2e-9)
+
+    def test_known_ripple_and_lock(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, _ = run("ripple", self.waves(folder, 2.0e-6, 0.010, offset=0.003))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["lock_us"], 2.0, delta=0.003)
+        self.assertAlmostEqual(figures["vout_pp_mv"], 10.0, delta=0.05)
+        self.assertAlmostEqual(figures["vout_err_mv"], 3.0, delta=0.05)
+
+    def test_error_below_target_is_positive(self):
+        with tempfile.TemporaryDirectory() as folder:
+            _, figures, _ = run("ripple", self.waves(folder, 2.0e-6, 0.004, offset=-0.007))
+        self.assertAlmostEqual(figures["vout_err_mv"], 7.0, delta=0.05)
+
+    def test_no_lock_gives_no_ripple_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, text = run("ripple", self.waves(folder, 99.0, 0.010))
+        self.assertEqual(code, 0)
+        self.assertNotIn("vout_pp_mv", figures)
+        self.assertIn("LOCK never rose", text)
+        self.assertIn("vout_err_mv", figures)
+
+    def test_late_lock_gives_no_ripple_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            _, figures, _ = run("ripple", self.waves(folder, 3.5e-6, 0.010))
+        self.assertNotIn("vout_pp_mv", figures)
+
+    def test_falling_lock_is_not_a_lock(self):
+        # LOCK high from the start and falling at 2 us: counted from t = 0, not from the fall
+        with tempfile.TemporaryDirectory() as folder:
+            _, figures, text = run("ripple", self.waves(folder, 2.0e-6, 0.010, falling_lock=True))
+        self.assertAlmostEqual(figures["lock_us"], 0.0, delta=0.003)
+        self.assertIn("LOCK fell again", text)
+
+
+class Regulation(unittest.TestCase):
+    def test_mean_and_pp_of_the_last_half_microsecond(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, {
+                "v(vout)": lambda t: (0.5 if t < 1.4e-6 else 0.79) + 0.002 * triangle(t, 0.1e-6),
+            }, stop=2e-6)
+            code, figures, _ = run("regulation", path)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["vout_mean_v"], 0.79, delta=1e-5)
+        self.assertAlmostEqual(figures["vout_pp_mv"], 4.0, delta=0.05)
+
+
+class Dropout(unittest.TestCase):
+    def test_lowest_point_of_the_last_half_microsecond(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, {"v(vout)": lambda t: 0.5 if t < 1e-6 else 0.81 - 0.01 * (t > 1.7e-6)}, stop=2e-6)
+            _, figures, _ = run("dropout", path)
+        self.assertAlmostEqual(figures["vout_min_v"], 0.80, delta=1e-6)
+
+
+class LoadStep(unittest.TestCase):
+    def waves(self, folder, dip, peak, ring):
+        def vout(t):
+            if t < 1.0e-6:
+                return 0.8
+            if t < 1.1e-6:
+                return 0.8 - dip * (t - 1.0e-6) / 0.1e-6
+            if t < 1.3e-6:
+                return 0.8 - dip + (dip + peak) * (t - 1.1e-6) / 0.2e-6
+            if t < 1.5e-6:
+                return 0.8 + peak - peak * (t - 1.3e-6) / 0.2e-6
+            return 0.8 + ring / 2 * triangle(t, 0.1e-6)
+        return write(folder, {
+            "v(vout)": vout,
+            "v(istep)": lambda t: 1 + 4 * min(1.0, max(0.0, (t - 0.95e-6) / 0.1e-6)),
+        }, stop=2.5e-6)
+
+    def test_known_dip_peak_and_ring(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, _ = run("loadstep", self.waves(folder, 0.050, 0.020, 0.006))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["undershoot_mv"], 50.0, delta=0.1)
+        self.assertAlmostEqual(figures["overshoot_mv"], 20.0, delta=0.1)
+        self.assertAlmostEqual(figures["settled_pp_mv"], 6.0, delta=0.05)
+
+    def test_dip_and_peak_are_not_swapped(self):
+        with tempfile.TemporaryDirectory() as folder:
+            _, figures, _ = run("loadstep", self.waves(folder, 0.015, 0.045, 0.002))
+        self.assertAlmostEqual(figures["undershoot_mv"], 15.0, delta=0.1)
+        self.assertAlmostEqual(figures["overshoot_mv"], 45.0, delta=0.1)
+
+    def test_no_step_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, {"v(vout)": lambda t: 0.8, "v(istep)": lambda t: 1.0}, stop=2.5e-6)
+            code, _, text = run("loadstep", path)
+        self.assertEqual(code, 1)
+        self.assertIn("never stepped", text)
+
+
+class StartUp(unittest.TestCase):
+    def waves(self, folder, peak, t_hi, t_lo):
+        def vout(t):
+            if t < 0.5e-6:
+                return 0.0
+            if t < 1.5e-6:
+                return (0.8 + peak) * (t - 0.5e-6) / 1e-6
+            if t < 1.7e-6:
+                return 0.8 + peak * (1.7e-6 - t) / 0.2e-6
+            return 0.8
+        return write(folder, {
+            "v(vout)": vout,
+            "v(vin)": lambda t: 1.1,
+            "v(xdut.rst_n)": lambda t: 1.1 * (t >= 0.5e-6),
+            "v(xdut.hi)": lambda t: 1.1 * (t < t_hi),
+            "v(xdut.lo)": lambda t: 1.1 * (t >= t_lo),
+        }, stop=3e-6)
+
+    def test_known_settling_overshoot_and_decisions(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, _ = run("startup", self.waves(folder, 0.030, 0.9e-6, 0.6e-6))
+        self.assertEqual(code, 0)
+        # Inside 10 mV once the peak has decayed to 10 mV: 1.5 us + 2/3 of 0.2 us
+        self.assertAlmostEqual(figures["settle_us"], 1.1333, delta=0.003)
+        self.assertAlmostEqual(figures["overshoot_mv"], 30.0, delta=0.1)
+        self.assertAlmostEqual(figures["first_hi_us"], 0.4, delta=0.003)
+        self.assertAlmostEqual(figures["first_lo_us"], 0.1, delta=0.003)
+
+    def test_decisions_are_not_swapped(self):
+        with tempfile.TemporaryDirectory() as folder:
+            _, figures, _ = run("startup", self.waves(folder, 0.0, 0.6e-6, 0.9e-6))
+        self.assertAlmostEqual(figures["first_hi_us"], 0.1, delta=0.003)
+        self.assertAlmostEqual(figures["first_lo_us"], 0.4, delta=0.003)
+
+    def test_not_settled_gives_no_settling_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, {
+                "v(vout)": lambda t: 0.8 + 0.02 * triangle(t, 0.2e-6),
+                "v(vin)": lambda t: 1.1,
+                "v(xdut.rst_n)": lambda t: 1.1 * (t >= 0.5e-6),
+                "v(xdut.hi)": lambda t: 1.1,
+                "v(xdut.lo)": lambda t: 0.0,
+            }, stop=3e-6)
+            code, figures, text = run("startup", path)
+        self.assertEqual(code, 0)
+        self.assertNotIn("settle_us", figures)
+        self.assertIn("never left its cleared state", text)
+
+
+class QuiescentCurrent(unittest.TestCase):
+    def test_charge_balance(self):
+        # 250 uA from VIN, 200 uA of load, 4.7 nF charging at 5 mV/us: 23.5 uA; 26.5 uA is left
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, {
+                "i(vin)": lambda t: -250e-6,
+                "i(vsense)": lambda t: 200e-6,
+                "v(vout)": lambda t: 0.8 + 5e3 * t,
+                "v(vesr)": lambda t: 0.0,
+                "v(vout_core)": lambda t: 0.8 + 5e3 * t,
+            }, stop=2e-6)
+            code, figures, _ = run("iq", path)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["iq_ua"], 250 - 200 - 23.5 - 0.005, delta=0.01)
+
+    def test_sign_of_the_supply_current(self):
+        # A source that takes current in (positive i(vin)) gives a negative figure, not the same one
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, {
+                "i(vin)": lambda t: 250e-6,
+                "i(vsense)": lambda t: 200e-6,
+                "v(vout)": lambda t: 0.8,
+                "v(vesr)": lambda t: 0.0,
+                "v(vout_core)": lambda t: 0.8,
+            }, stop=2e-6)
+            _, figures, _ = run("iq", path)
+        self.assertAlmostEqual(figures["iq_ua"], -450.0, delta=0.01)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
