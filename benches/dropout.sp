@@ -10,7 +10,7 @@ BLOAD vout 0 I={iload}*min(1, max(V(vout), 0)/0.7)
 .ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
 
 .save v(vout)
-.tran 1n 1.6u
+.tran 1n 1.4u
 
 .control
 run

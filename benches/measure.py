@@ -43,10 +43,14 @@ def read_waves(path):
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns["time"]
-    if len(time) < 2:
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+
+    # Time points closer than the printed digits repeat a time: keep the later one
+    keep = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] > time[index]]
+    columns = {name: [values[index] for index in keep] for name, values in columns.items()}
+    if len(columns["time"]) < 2:
         raise MeasureError(f"{path}: fewer than two time points")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
     return columns
 
 
@@ -250,7 +254,7 @@ def iq(waves, span):
 
 BENCHES = {
     "ripple": lambda waves: ripple(waves),
-    "regulation": lambda waves: regulation(waves, 0.5e-6),
+    "regulation": lambda waves: regulation(waves, 0.35e-6),
     "dropout": lambda waves: dropout(waves, 0.5e-6),
     "loadstep": lambda waves: loadstep(waves, 0.3e-6, 1.0e-6),
     "startup": lambda waves: startup(waves, 0.3e-6),

@@ -9,7 +9,7 @@ VIN vsource 0 PWL(0 0 0.2u {vdd})
 BLOAD vout 0 I={iload}*min(1, max(V(vout), 0)/0.7)
 
 .save v(vout) v(vin) v(xdut.rst_n) v(xdut.hi) v(xdut.lo)
-.tran 1n 3u
+.tran 1n 2.8u
 
 .control
 run

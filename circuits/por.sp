@@ -36,31 +36,11 @@ XMHY HYS BADX VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u 
 
 * Bias current (VIN - VSG) / R
 XMPB PB PB VIN VIN sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ mirror reference, L 2 um
-XRB1 PB rb1 VSS rppd w=0.5u l=77u b=0  $ 1 Mohm: 0.6 uA at 1.1 V
-XRB2 rb1 rb2 VSS rppd w=0.5u l=77u b=0
-XRB3 rb2 rb3 VSS rppd w=0.5u l=77u b=0
-XRB4 rb3 rb4 VSS rppd w=0.5u l=77u b=0
-XRB5 rb4 rb5 VSS rppd w=0.5u l=77u b=0
-XRB6 rb5 rb6 VSS rppd w=0.5u l=77u b=0
-XRB7 rb6 rb7 VSS rppd w=0.5u l=77u b=0
-XRB8 rb7 rb8 VSS rppd w=0.5u l=77u b=0
-XRB9 rb8 rb9 VSS rppd w=0.5u l=77u b=0
-XRB10 rb9 rb10 VSS rppd w=0.5u l=77u b=0
-XRB11 rb10 rb11 VSS rppd w=0.5u l=77u b=0
-XRB12 rb11 rb12 VSS rppd w=0.5u l=77u b=0
-XRB13 rb12 rb13 VSS rppd w=0.5u l=77u b=0
-XRB14 rb13 rb14 VSS rppd w=0.5u l=77u b=0
-XRB15 rb14 rb15 VSS rppd w=0.5u l=77u b=0
-XRB16 rb15 rb16 VSS rppd w=0.5u l=77u b=0
-XRB17 rb16 rb17 VSS rppd w=0.5u l=77u b=0
-XRB18 rb17 rb18 VSS rppd w=0.5u l=77u b=0
-XRB19 rb18 rb19 VSS rppd w=0.5u l=77u b=0
-XRB20 rb19 rb20 VSS rppd w=0.5u l=77u b=0
-XRB21 rb20 rb21 VSS rppd w=0.5u l=77u b=0
-XRB22 rb21 rb22 VSS rppd w=0.5u l=77u b=0
-XRB23 rb22 rb23 VSS rppd w=0.5u l=77u b=0
-XRB24 rb23 rb24 VSS rppd w=0.5u l=77u b=0
-XRB25 rb24 VSS VSS rppd w=0.5u l=77u b=0
+XRB1 PB rb1 VSS rppd w=0.5u l=77u b=4  $ 1 Mohm in five serpentines: 0.6 uA at 1.1 V
+XRB2 rb1 rb2 VSS rppd w=0.5u l=77u b=4
+XRB3 rb2 rb3 VSS rppd w=0.5u l=77u b=4
+XRB4 rb3 rb4 VSS rppd w=0.5u l=77u b=4
+XRB5 rb4 VSS VSS rppd w=0.5u l=77u b=4
 
 * Comparator, PMOS pair at 0.4 V
 XMPT TAIL PB VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ tail I_b/2
@@ -102,18 +82,9 @@ XMP6 BAD GOOD VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u 
 XMN6 BAD GOOD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
 
 * Release delay
-XRD1 GOOD rd1 VSS rppd w=0.5u l=77u b=0  $ 480 kohm with 1 pF: 0.33 us to VIN/2
-XRD2 rd1 rd2 VSS rppd w=0.5u l=77u b=0
-XRD3 rd2 rd3 VSS rppd w=0.5u l=77u b=0
-XRD4 rd3 rd4 VSS rppd w=0.5u l=77u b=0
-XRD5 rd4 rd5 VSS rppd w=0.5u l=77u b=0
-XRD6 rd5 rd6 VSS rppd w=0.5u l=77u b=0
-XRD7 rd6 rd7 VSS rppd w=0.5u l=77u b=0
-XRD8 rd7 rd8 VSS rppd w=0.5u l=77u b=0
-XRD9 rd8 rd9 VSS rppd w=0.5u l=77u b=0
-XRD10 rd9 rd10 VSS rppd w=0.5u l=77u b=0
-XRD11 rd10 rd11 VSS rppd w=0.5u l=77u b=0
-XRD12 rd11 DLY VSS rppd w=0.5u l=77u b=0
+XRD1 GOOD rd1 VSS rppd w=0.5u l=77u b=3  $ 470 kohm in three serpentines with 1 pF: 0.33 us to VIN/2
+XRD2 rd1 rd2 VSS rppd w=0.5u l=77u b=3
+XRD3 rd2 DLY VSS rppd w=0.5u l=77u b=3
 XCD DLY VSS cap_cmim w=25.8u l=25.8u  $ 1 pF
 XMND DLY BAD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ fast discharge on a fault
 

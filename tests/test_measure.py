@@ -95,6 +95,21 @@ class Inputs(unittest.TestCase):
         self.assertEqual(code, 1)
         self.assertEqual(figures, {})
 
+    def test_repeated_time_keeps_the_later_point(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "waves.txt"
+            path.write_text("time v(vout)\n0 0.0\n1e-9 0.0\n1e-9 1.0\n2e-9 1.0\n")
+            waves = measure.read_waves(path)
+        self.assertEqual(waves["time"], [0.0, 1e-9, 2e-9])
+        self.assertEqual(waves["v(vout)"], [0.0, 1.0, 1.0])
+
+    def test_backward_time_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "waves.txt"
+            path.write_text("time v(vout)\n0 0.0\n2e-9 0.0\n1e-9 1.0\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_waves(path)
+
     def test_missing_vector_fails(self):
         code, figures, text = run("ripple", CASES / "no_lock.txt")
         self.assertEqual(code, 1)
@@ -147,7 +162,7 @@ class Ripple(unittest.TestCase):
 
 
 class Regulation(unittest.TestCase):
-    def test_mean_and_pp_of_the_last_half_microsecond(self):
+    def test_mean_and_pp_of_the_last_350_ns(self):
         with tempfile.TemporaryDirectory() as folder:
             path = write(folder, {
                 "v(vout)": lambda t: (0.5 if t < 1.4e-6 else 0.79) + 0.002 * triangle(t, 0.1e-6),
