@@ -9,8 +9,12 @@ BLOAD vout 0 I={iload}*min(1, max(V(vout), 0)/0.7)
 * start near the operating point, controller released about 50 ns in
 .ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
 
+* Near dropout at slow the comparators regenerate slowly, and with a looser
+* charge tolerance Newton diverges there (doc/failures.md).
+.option chgtol=2e-16
+
 .save v(vout)
-.tran 1n 1.4u
+.tran 1n 2u
 
 .control
 run

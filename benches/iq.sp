@@ -13,7 +13,7 @@ BLOAD vload 0 I={iload}*min(1, max(V(vload), 0)/0.7)
 .ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
 
 .save v(vout) v(vesr) v(vout_core) i(vin) i(vsense)
-.tran 1n 2u
+.tran 1n 1.8u
 
 .control
 run

@@ -13,7 +13,7 @@ BLOAD vout 0 I=1e-3*V(istep)*min(1, max(V(vout), 0)/0.7)
 .ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
 
 .save v(vout) v(istep)
-.tran 1n 3u
+.tran 1n 2.85u
 
 .control
 run

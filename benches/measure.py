@@ -10,6 +10,7 @@ from pathlib import Path
 VOUT_TARGET = 0.8
 SETTLE_BAND = 0.01
 RIPPLE_PERIOD = 1e-6
+DRIFT_LIMIT = 5e-3
 
 
 class MeasureError(Exception):
@@ -107,6 +108,12 @@ def peak_to_peak(time, values, start, stop):
     return maximum(time, values, start, stop) - minimum(time, values, start, stop)
 
 
+def drift(time, values, start, stop):
+    """Mean of the second half of [start, stop] less the mean of the first half."""
+    middle = (start + stop) / 2
+    return mean(time, values, middle, stop) - mean(time, values, start, middle)
+
+
 def crossing(time, values, level, rising, after=None):
     """First time after `after` at which values cross level in the given sense, or None."""
     for index in range(1, len(time)):
@@ -149,10 +156,13 @@ def ripple(waves):
 
 
 def regulation(waves, span):
-    """Mean VOUT and its p-p over the last `span` seconds."""
+    """Mean VOUT and its p-p over the last `span` seconds, once settled."""
     time = vector(waves, "time")
     vout = vector(waves, "v(vout)")
     end = time[-1]
+    moved = drift(time, vout, end - span, end)
+    if abs(moved) > DRIFT_LIMIT:
+        return {}, [f"VOUT still moves by {moved * 1e3:.1f} mV across the last {span * 1e9:.0f} ns, so there is no mean"]
     return {
         "vout_mean_v": mean(time, vout, end - span, end),
         "vout_pp_mv": peak_to_peak(time, vout, end - span, end) * 1e3,
@@ -160,10 +170,13 @@ def regulation(waves, span):
 
 
 def dropout(waves, span):
-    """Lowest VOUT over the last `span` seconds."""
+    """Lowest VOUT over the last `span` seconds, once settled."""
     time = vector(waves, "time")
     vout = vector(waves, "v(vout)")
     end = time[-1]
+    moved = drift(time, vout, end - span, end)
+    if abs(moved) > DRIFT_LIMIT:
+        return {}, [f"VOUT still moves by {moved * 1e3:.1f} mV across the last {span * 1e9:.0f} ns, so there is no minimum"]
     return {"vout_min_v": minimum(time, vout, end - span, end)}, []
 
 
@@ -178,6 +191,9 @@ def loadstep(waves, before, settle):
         raise MeasureError("the load never stepped")
     t_start = t_step
     level = mean(time, vout, t_start - before, t_start)
+    moved = drift(time, vout, t_start - before, t_start)
+    if abs(moved) > DRIFT_LIMIT:
+        return {}, [f"VOUT still moves by {moved * 1e3:.1f} mV before the step, so there is no undershoot"]
 
     # Lowest point within the settling time, then the highest after it
     points = window(time, vout, t_start, t_start + settle)

@@ -8,6 +8,10 @@ VIN vsource 0 PWL(0 0 0.2u {vdd})
 * resistor-like below 0.7 V, so that VOUT can start at 0 V
 BLOAD vout 0 I={iload}*min(1, max(V(vout), 0)/0.7)
 
+* At slow, 10 mA, the comparators regenerate slowly near their threshold, and
+* with a looser charge tolerance Newton diverges there (doc/failures.md).
+.option chgtol=1e-16
+
 .save v(vout) v(vin) v(xdut.rst_n) v(xdut.hi) v(xdut.lo)
 .tran 1n 2.8u
 

@@ -173,12 +173,37 @@ class Regulation(unittest.TestCase):
         self.assertAlmostEqual(figures["vout_pp_mv"], 4.0, delta=0.05)
 
 
+    def test_drift_in_either_direction_gives_no_mean(self):
+        for slope in (+40e3, -40e3):
+            with self.subTest(slope=slope), tempfile.TemporaryDirectory() as folder:
+                path = write(folder, {"v(vout)": lambda t: 0.8 + slope * (t - 1.5e-6)}, stop=2e-6)
+                code, figures, text = run("regulation", path)
+                self.assertEqual(code, 0)
+                self.assertEqual(figures, {})
+                self.assertIn("still moves", text)
+
+    def test_limit_cycle_is_not_drift(self):
+        # 8 mV p-p square limit cycle of 100 ns: halves of 175 ns differ by well under 5 mV
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, {"v(vout)": lambda t: 0.8 + 0.004 * (1 if (t % 100e-9) < 50e-9 else -1)}, stop=2e-6)
+            _, figures, _ = run("regulation", path)
+        self.assertAlmostEqual(figures["vout_mean_v"], 0.8, delta=1e-3)
+        self.assertAlmostEqual(figures["vout_pp_mv"], 8.0, delta=0.05)
+
+
 class Dropout(unittest.TestCase):
     def test_lowest_point_of_the_last_half_microsecond(self):
         with tempfile.TemporaryDirectory() as folder:
-            path = write(folder, {"v(vout)": lambda t: 0.5 if t < 1e-6 else 0.81 - 0.01 * (t > 1.7e-6)}, stop=2e-6)
+            path = write(folder, {"v(vout)": lambda t: 0.5 if t < 1e-6 else 0.81 - 0.01 * (1.8e-6 < t < 1.82e-6)}, stop=2e-6)
             _, figures, _ = run("dropout", path)
         self.assertAlmostEqual(figures["vout_min_v"], 0.80, delta=1e-6)
+
+    def test_rising_output_gives_no_minimum(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, {"v(vout)": lambda t: 0.7 + 50e3 * t}, stop=2e-6)
+            _, figures, text = run("dropout", path)
+        self.assertNotIn("vout_min_v", figures)
+        self.assertIn("still moves", text)
 
 
 class LoadStep(unittest.TestCase):
@@ -211,6 +236,17 @@ class LoadStep(unittest.TestCase):
             _, figures, _ = run("loadstep", self.waves(folder, 0.015, 0.045, 0.002))
         self.assertAlmostEqual(figures["undershoot_mv"], 15.0, delta=0.1)
         self.assertAlmostEqual(figures["overshoot_mv"], 45.0, delta=0.1)
+
+    def test_unsettled_start_gives_no_undershoot(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, {
+                "v(vout)": lambda t: 0.85 - 40e3 * min(t, 1.0e-6) if t < 1.0e-6 else 0.81 - 40e3 * (t - 1.0e-6),
+                "v(istep)": lambda t: 1 + 4 * min(1.0, max(0.0, (t - 0.95e-6) / 0.1e-6)),
+            }, stop=2.5e-6)
+            code, figures, text = run("loadstep", path)
+        self.assertEqual(code, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("before the step", text)
 
     def test_no_step_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -1,18 +1,43 @@
 # Design failures
 
 Each note gives what failed, its cause and its fix. Open failures stand in
-`signoff/pending` with their figures.
+`signoff/pending` with their figures. Figures are schematic, from `signoff sim`
+or `signoff run` at the corner named.
 
 ## Top-level runs stopped with "timestep too small"
-The first cut's top-level runs stopped after 0.9-5 µs under looser solver
-settings, and cost about 1000 CPU-s per simulated µs under the tight ones. The
-stop is a Newton divergence in the StrongARM regeneration about 0.5 ns after
-CLK falls: the default charge tolerance (1e-14 C) is 5-10 times the charge on
-the latch nodes, so the step control ignored them, and the kit's PSP103 runs
-through OSDI, whose retries start from the diverged iterate. Fix: `chgtol`
-of 5e-16 C with gear integration, reltol 1e-3 and KLU, and one-inverter gate
-buffers, which halve the array's device count. The 8 µs ripple runs reached
-their end at tt, slow and fast (README, simulation cost).
+The first cut's top-level runs stopped after 0.9-5 µs under loose solver
+settings, and cost about 1000 CPU-s per simulated µs under tight ones. The stop
+is a Newton divergence in a StrongARM's regeneration: the step control lets the
+step grow while the latch nodes look quiet, the implicit step across the
+regeneration then blows up, and the kit's PSP103, which runs through OSDI,
+restarts every retry from the diverged iterate. A charge tolerance (`chgtol`)
+below the charge on the latch nodes makes the step control track them.
+
+Fix: gear integration, reltol 1e-3, KLU and chgtol 5e-16 C for every bench,
+with one-inverter gate buffers (half the array's devices). With these, every
+ripple, regulation and load-step run at tt, slow and fast reached its end.
+
+At slow with VIN 0.95 V and 10 mA the comparators' latch nodes hover near
+mid-rail for nanoseconds after CLK falls (both at 0.41-0.55 V, 2.8 ns into the
+evaluation, in a run that saved them), and the start-up and dropout runs still
+stopped. Attempts, each the same deck at slow:
+
+| setting | dropout, -40 C | dropout, 125 C | start-up, 0.2 mA | start-up, 10 mA |
+|---|---|---|---|---|
+| chgtol 5e-16 | stopped at 1.473 µs | end | stopped at 2.571 µs | stopped at 1.862 µs |
+| chgtol 5e-16, 2 fF on each latch and integration node | | | end | stopped at 2.664 µs |
+| chgtol 5e-16, abstol 1e-13 | stopped at 1.935 µs | stopped at 1.821 µs | end | stopped at 2.363 µs |
+| chgtol 5e-16, reltol 2e-3 | | | stopped at 1.451 µs | stopped at 1.993 µs |
+| chgtol 5e-16, trapezoidal | | | stopped at 1.741 µs | stopped at 2.424 µs |
+| chgtol 2e-16, reltol 2e-3 | stopped at 1.433 µs | end | | stopped at 1.792 µs |
+| chgtol 2e-16 | end | end | end | stopped at 2.674 µs |
+| chgtol 1e-16 | | | end | end |
+
+itl4 of 50 stopped at the same time as the plain setting, and vntol 1e-7
+stopped sooner (1.092 µs). So the dropout deck sets chgtol 2e-16 and the
+start-up deck 1e-16 for their own runs; they cost 19% and 35% more time points
+than the common setting. The lasting fix is a comparator that regenerates
+firmly at 0.95 V, slow and cold (pending `cmp_rows`).
 
 ## Ripple deck judged unlocked ripple as locked
 `benches/ripple.sp` used a parameter inside `.control`, which ngspice does not
@@ -25,21 +50,42 @@ never rises it prints no ripple figure, so the row fails.
 The first cut's top-level benches started from an operating point in which
 RST_N was already high and the thresholds were at their final value, so the
 count rose from 0 at 8 units per clock and VOUT peaked at 0.996 V. Fix: every
-top-level bench now starts with RST_N low and the latches cleared; the POR
-delay capacitor is part charged, so the controller is released about 50 ns
-into the run and the soft start runs as on silicon. The overshoot after a
-coarse run from count 0 is still open (pending `startup_overshoot`).
+top-level bench starts with RST_N low and the latches cleared, and the POR
+delay capacitor part charged, so the controller is released about 40 ns into
+the run and the soft start runs as on silicon.
+
+## Start-up overshoot and slow recovery
+Once released, the thresholds ramp faster than the loop follows, and the NMOS
+input pairs do not decide near 0 V. At 10 mA VOUT first falls to about 0.29 V
+(tt, 1.0 V) before the loop catches up; at 0.2 mA it overshoots to 0.84-0.86 V
+and decays at the load's 43 mV/µs. The start-up overshoot at 0.2 mA is
+62.7 mV (tt), 70.8 mV (fast) and 44.0 mV (slow), and the 1.3 µs regulation runs
+end before VOUT settles at slow and at 0.2 mA. Open (pending
+`startup_overshoot`, `vout_mean`).
+
+## Upper comparator blind in one mismatch sample at VIN 1.0 V
+In mismatch sample 1 at VIN 1.0 V, 10 mA, HI never rose while VOUT_core sat
+29 mV above VREF_H (tt: VOUT 0.822 V; fast: 0.830 V), so the loop stayed there.
+The cause is not found yet. Open (pending `vout_mean`).
 
 ## Comparators over the quiescent-current budget
-The two window comparators draw 57-69 µA from VIN against 60 µA for the whole
-macro. Each decision moves the input pair's channel charge (15 µm² of gate at
-about 0.4 V overdrive) and the kick-cancelling dummies are switched from VIN
-every clock. Open (pending `iq`).
+The two window comparators draw most of the 68.2 µA that the macro takes from
+VIN at tt and 0.2 mA, against 60 µA for the whole macro. Each decision moves
+the input pair's channel charge (15 µm² of gate at about 0.4 V overdrive) and
+the kick-cancelling dummies are switched from VIN every clock. Open (pending
+`iq`).
 
-## Burst mode gives no gain and does not lock at slow
-At slow the input ripple moves the array current by about 4 fine units each
-half period, more than one integral step per window excursion can follow, so
-the count never shows turning points that the learning accepts and LOCK never
-rises. The slew-rate detector cannot raise its flag (it drops the last clock
-of each interval and K equals the reachable maximum) and learning times from
-the moment it starts. Open (pending `ripple`).
+## Undershoot at slow
+The 1 to 5 mA step dips VOUT by 119.8 mV at slow (40.8 mV at tt, 42.9 mV at
+fast), with the lowest point 275 ns after the step against 66 ns at tt and
+fast. Open (pending `undershoot`).
+
+## Burst mode does not lock at slow
+At slow (VIN 1.1 V ripple condition) LOCK never rose in the ripple run, so
+there is no ripple figure there; at tt and fast LOCK rose at 4.11 and 3.12 µs.
+The slew-rate detector cannot raise its flag (it drops the last clock of each
+interval and K equals the reachable maximum) and learning times from the moment
+it starts. At tt a run at reltol 1e-4 took the same decisions as the common
+setting up to 4 µs and then lost LOCK at 6.14 µs with 16.4 mV p-p, where the
+common setting held 7.8 mV: after LOCK the controller's decisions depend on
+sub-millivolt differences. Open (pending `ripple`).
