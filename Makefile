@@ -10,7 +10,7 @@ JOBS       ?= $(shell nproc)
 PYTHON     ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: all rtl netlists netlists-check lint ctrl-bench test-measure signoff pending check sim sim-cost clean
+.PHONY: all rtl netlists netlists-check lint ctrl-bench test-measure signoff pending check sim sim-cost ripple-nlsc fall-tt clean
 
 all: rtl netlists-check
 
@@ -80,6 +80,14 @@ $(VENV)/bin/python:
 sim: rtl $(VENV)/bin/python
 	signoff sim signoff/tinrail.toml ripple --corner tt
 	$(VENV)/bin/python benches/plot_ripple.py $(BUILD)/signoff/tinrail.sim.ripple/spec/ripple/tt_*/waves.txt doc/ripple_tt.png "ripple condition, tt, schematic (make sim)"
+
+# Ripple with BURST_EN = 0 at every corner, beside the burst-mode figures of CI: what NLSC buys
+ripple-nlsc: rtl
+	signoff sim signoff/tinrail.toml ripple --at burst=0
+
+# Locked 6 to 0.2 mA load fall at tt on transistors
+fall-tt: rtl
+	signoff sim signoff/tinrail.toml fall --corner tt
 
 # CPU seconds per simulated microsecond of the ripple deck at tt, from ngspice's own accounting
 sim-cost: rtl

@@ -268,6 +268,46 @@ def iq(waves, span):
     return {"iq_ua": (i_vin - i_load - stored) * 1e6}, []
 
 
+def fall(waves, band, within):
+    """Locked load fall: the time VOUT needs to stay within `band` of 0.8 V, and when LOCK falls."""
+    time = vector(waves, "time")
+    vout = vector(waves, "v(vout)")
+    lock = vector(waves, "v(lock)")
+    step = vector(waves, "v(istep)")
+    level = vector(waves, "v(vdig)")[0] / 2
+    middle = (step[0] + step[-1]) / 2
+    if step[-1] >= step[0]:
+        raise MeasureError("the load never fell")
+    t_step = crossing(time, step, middle, rising=False)
+    if t_step is None:
+        raise MeasureError("the load never fell")
+    if value_at(time, lock, t_step) < level:
+        return {}, ["LOCK was low when the load fell, so the case did not run"]
+    end = time[-1]
+    if end - t_step < within + 0.2e-6:
+        raise MeasureError("the run ends too soon after the fall")
+
+    # Last time outside the band after the fall
+    t_out = None
+    for t, v in zip(time, vout):
+        if t > t_step and abs(v - VOUT_TARGET) > band:
+            t_out = t
+    figures = {"fall_peak_mv": (maximum(time, vout, t_step, end) - VOUT_TARGET) * 1e3}
+    notes = []
+    if t_out is None:
+        figures["fall_recover_us"] = 0.0
+    elif t_out > end - 0.2e-6:
+        notes.append(f"VOUT is still more than {band * 1e3:.0f} mV off 0.8 V near the end of the run")
+    else:
+        figures["fall_recover_us"] = (t_out - t_step) * 1e6
+    t_lost = crossing(time, lock, level, rising=False, after=t_step)
+    if t_lost is None:
+        notes.append("LOCK stayed high after the fall")
+    else:
+        figures["lock_fell_us"] = (t_lost - t_step) * 1e6
+    return figures, notes
+
+
 BENCHES = {
     "ripple": lambda waves: ripple(waves),
     "regulation": lambda waves: regulation(waves, 0.35e-6),
@@ -275,6 +315,7 @@ BENCHES = {
     "loadstep": lambda waves: loadstep(waves, 0.3e-6, 1.0e-6),
     "startup": lambda waves: startup(waves, 0.3e-6),
     "iq": lambda waves: iq(waves, 1.0e-6),
+    "fall": lambda waves: fall(waves, 0.025, 2.0e-6),
 }
 
 

@@ -305,6 +305,57 @@ class StartUp(unittest.TestCase):
         self.assertIn("never left its cleared state", text)
 
 
+class Fall(unittest.TestCase):
+    def waves(self, folder, sign=1.0, lock_fall=1.3e-6, load_to=0.2, stop=3.5e-6):
+        def vout(t):
+            if t < 1.0e-6:
+                return 0.8
+            if t < 1.2e-6:
+                return 0.8 + sign * 0.04 * (t - 1.0e-6) / 0.2e-6
+            if t < 1.6e-6:
+                return 0.8 + sign * (0.04 - 0.04 * (t - 1.2e-6) / 0.4e-6)
+            return 0.8
+        return write(folder, {
+            "v(vout)": vout,
+            "v(lock)": lambda t: 1.2 if t < lock_fall else 0.0,
+            "v(vdig)": lambda t: 1.2,
+            "v(istep)": lambda t: 6 + (load_to - 6) * min(1.0, max(0.0, (t - 0.95e-6) / 0.1e-6)),
+        }, stop=stop)
+
+    def test_known_recovery_and_lock(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, _ = run("fall", self.waves(folder))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["fall_recover_us"], 0.35, delta=0.005)
+        self.assertAlmostEqual(figures["fall_peak_mv"], 40.0, delta=0.1)
+        self.assertAlmostEqual(figures["lock_fell_us"], 0.30, delta=0.005)
+
+    def test_a_dip_counts_as_well(self):
+        with tempfile.TemporaryDirectory() as folder:
+            _, figures, _ = run("fall", self.waves(folder, sign=-1.0))
+        self.assertAlmostEqual(figures["fall_recover_us"], 0.35, delta=0.005)
+        self.assertAlmostEqual(figures["fall_peak_mv"], 0.0, delta=0.1)
+
+    def test_unlocked_before_the_fall_gives_nothing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, text = run("fall", self.waves(folder, lock_fall=0.5e-6))
+        self.assertEqual(code, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("LOCK was low", text)
+
+    def test_rising_load_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, _, text = run("fall", self.waves(folder, load_to=9.0))
+        self.assertEqual(code, 1)
+        self.assertIn("never fell", text)
+
+    def test_short_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, _, text = run("fall", self.waves(folder, stop=2.5e-6))
+        self.assertEqual(code, 1)
+        self.assertIn("too soon", text)
+
+
 class QuiescentCurrent(unittest.TestCase):
     def test_charge_balance(self):
         # 250 uA from VIN, 200 uA of load, 4.7 nF charging at 5 mV/us: 23.5 uA; 26.5 uA is left

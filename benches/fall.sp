@@ -1,0 +1,27 @@
+* tinrail falling load while locked: 6 mA to 0.2 mA with a 100 ns edge
+* The buck's 50 mV p-p, 1 MHz ripple lets burst mode lock at 6 mA first.
+.param burst=1
+.include board.sp
+
+* buck output in PFM, 1 MHz triangle around vdd
+VIN vsource 0 PULSE({vdd-0.025} {vdd+0.025} 0 500n 500n 0 1u)
+
+* load in mA, falling at 5 us
+VSTEP istep 0 PWL(0 6 5u 6 5.1u 0.2)
+BLOAD vout 0 I=1e-3*V(istep)*min(1, max(V(vout), 0)/0.7)
+
+* start near the operating point; the controller is released about 50 ns in
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
+
+.save v(vout) v(lock) v(vdig) v(istep)
+.tran 1n 7.4u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata waves.txt v(vout) v(lock) v(vdig) v(istep)
+.endc
+
+.end
