@@ -1,4 +1,5 @@
-* window_cmp: offset, resolve time and threshold kick of the upper half
+* window_cmp: offset, resolve time and threshold kick of the upper half,
+* and the VIN current of both halves with their latches
 
 .include ../circuits/cmp_strongarm.sp
 .include ../circuits/sr_latch.sp
@@ -84,7 +85,10 @@ let kick_below = abs(vtap_below - tap1)*1000
 let kick_above = abs(vtap_above - tap1)*1000
 let tap_kick_mv = max(kick_below, kick_above)
 meas tran icmp_avg avg i(vvin) from=100n to=160n
-let icmp_ua = -icmp_avg/2*1e6
+* both halves and their latches draw from vin; the ladder has its own supply
+let icmp_ua = -icmp_avg*1e6
+* the controller captures HI/LO on the rising edge 5 ns after the fall
+let ready_margin_ns = 5 - resolve_ns
 echo resolve_below_ns = $&resolve_below_ns
 echo resolve_above_ns = $&resolve_above_ns
 echo resolve_ns = $&resolve_ns
@@ -92,6 +96,7 @@ echo overdrive_below_mv = $&overdrive_below_mv
 echo overdrive_above_mv = $&overdrive_above_mv
 echo tap_kick_mv = $&tap_kick_mv
 echo icmp_ua = $&icmp_ua
+echo ready_margin_ns = $&ready_margin_ns
 .endc
 
 .end

@@ -73,7 +73,36 @@ The two window comparators draw most of the 68.2 µA that the macro takes from
 VIN at tt and 0.2 mA, against 60 µA for the whole macro. Each decision moves
 the input pair's channel charge (15 µm² of gate at about 0.4 V overdrive) and
 the kick-cancelling dummies are switched from VIN every clock. Open (pending
-`iq`).
+`iq`, `cmp_iq`, `cmp_offset`, `cmp_kick`, `cmp_ready`).
+
+The `cmp` bench prints the VIN current of both halves (`icmp_ua`) and the
+margin before the capture edge (`ready_margin_ns`); figures of the first cut
+are in `signoff/pending`. The 1 mV offset row needs more gate area than the
+first cut's 15 µm² per device: the kit's 3.9 mV·µm is per device, so a pair of
+15 µm² devices has a ΔVT sigma of 1.42 mV, and about 48 µm² per device is
+needed for 0.8 mV. A StrongARM whose input pair ends every evaluation in triode
+at full gate drive dumps that pair's channel charge into VIN at reset, so the
+current grows with the area that the offset needs.
+
+Tried: a dynamic-bias preamplifier (tail capacitor, drains precharged to VIN)
+with a 50 µm² pair (W 20 µm, L 2.5 µm), followed by a small StrongARM clocked
+two gate delays later. One plain ngspice run of one comparator at tt, 1.1 V,
+inputs ±5 mV about 0.8 V, for each variant:
+
+| variant | VIN current, one comparator | decision |
+|---|---|---|
+| tail 74 fF, stage-2 pair 4.5 µm² | 10.3 µA (the `cmp` deck in plain ngspice: 20.6 µA for both halves) | wrong sign; the drains fall to the pair's source (triode), tap error 6 mV |
+| tail 13 or 30 fF | 11.0-11.5 µA | wrong sign at ±5 mV |
+| tail 54 fF, 54 fF on each drain, stage-2 pair 1 µm², slower delay stage | 8.8 µA | wrong sign at ±5 mV |
+
+Cause of the wrong sign: when the tail switch pulls the pair's source down, the
+pair forms its channel and draws part of that charge out of the drains, which
+rise by 30-50 mV; the device with more gate drive lends more, so for the first
+few hundred ps the drain difference has the opposite sign to the input. The
+integrated difference takes over only after about 1.5 ns, with a gain near 2
+at 2 ns, too late and too small for the 4 ns decision at slow with the
+stage-2 pair's offset. None of these variants was kept.
+
 
 ## Undershoot at slow
 The 1 to 5 mA step dips VOUT by 119.8 mV at slow (40.8 mV at tt, 42.9 mV at
