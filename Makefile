@@ -10,7 +10,7 @@ JOBS       ?= $(shell nproc)
 PYTHON     ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: all rtl netlists netlists-check lint ctrl-bench test-measure signoff pending check sim sim-cost clean
+.PHONY: all rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending check sim sim-cost clean
 
 all: rtl netlists-check
 
@@ -55,6 +55,10 @@ ctrl-bench: $(BUILD)/tb/ctrl_tb.vvp
 	  grep -q '^[0-9]* passed, 0 failed' $(BUILD)/tb/ctrl_$$corner.log || status=1; \
 	done; exit $$status
 
+# Planted controller bugs, each applied to a copy in build/: its named check must fail
+ctrl-bugs:
+	tests/cases/ctrl_bugs/run.sh $(BUILD)
+
 # Tests of the bench measurements
 test-measure:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
@@ -70,7 +74,7 @@ signoff: rtl
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: all lint ctrl-bench test-measure signoff pending
+check: all lint ctrl-bench ctrl-bugs test-measure signoff pending
 
 # Ripple at tt with a plot of VOUT and LOCK
 $(VENV)/bin/python:

@@ -4,20 +4,27 @@
 module ctrl_tb;
 
   // Plant at the corner given by +corner=ss|tt|ff (unit currents at VSD 0.3 V, VIN 1.1 V)
-  real i_coarse, i_fine, g_coarse, g_fine;
+  real i_coarse, i_fine, g_coarse, g_fine, v_wake;
   real c_out = 4.7e-9, esr = 0.05;
-  real v_high = 0.803, v_low = 0.797;
   real dt = 0.25e-9;
 
   real vin_dc = 1.1, ripple_pp = 0.0, ripple_hz = 1.0e6, ripple_phase = 0.0;
   real iload = 2.0e-3, iload_from = 2.0e-3, iload_to = 2.0e-3, edge_start = 0.0, edge_ns = 100.0;
+  real r_load = 0.0;
   real vin, vc, vout, i_array;
   int  n_fine, n_coarse;
+
+  // Soft-start target: close to linear over t_ramp_ns from RST_N release, with an exponential tail
+  bit  ramp_on = 1'b0;
+  real t_release = 0.0, t_ramp_ns = 1000.0, tail_ns = 50.0;
+  real target = 1.0, ramp_lin;
+  real v_high, v_low;
+  bit  hi_clear = 1'b1, lo_clear = 1'b0;
 
   logic         clk = 1'b0, rst_n = 1'b0, hi = 1'b1, lo = 1'b0, burst_en = 1'b1;
   logic [127:0] sw, sw_gate;
   logic         lock;
-  string        corner;
+  string        corner, cases;
 
   tinrail_ctrl dut (
     .clk      (clk),
@@ -40,13 +47,20 @@ module ctrl_tb;
   end
 
   // Window comparators decide on the falling edge and resolve 3 ns later
+  // An NMOS-input comparator decides only while the higher of its inputs is above V_WAKE;
+  // below it the latch keeps its last value, and reset clears it.
   always @(negedge clk) begin
-    real sampled;
+    real sampled, high, low;
     sampled = vout;
+    high = v_high;
+    low = v_low;
     #3;
-    if (rst_n) begin
-      hi = sampled > v_high;
-      lo = sampled < v_low;
+    if (!rst_n) begin
+      hi = hi_clear;
+      lo = lo_clear;
+    end else begin
+      if (((sampled > high) ? sampled : high) > v_wake) hi = sampled > high;
+      if (((sampled > low) ? sampled : low) > v_wake) lo = sampled < low;
     end
   end
 
@@ -57,38 +71,76 @@ module ctrl_tb;
     return (x < 0.5) ? (4.0 * x - 1.0) : (3.0 - 4.0 * x);
   endfunction
 
+  function automatic real ripple_position(input real t);
+    real x;
+    x = t * ripple_hz + ripple_phase;
+    return x - $floor(x);
+  endfunction
+
+  // Observers of VOUT at every plant step
+  real v_min, v_max, v_sum;
+  int  v_count;
+  bit  observe = 1'b0;
+
   // Output node: linear triode units into 4.7 nF with its ESR
   always #0.25 begin
     real t, frac, i_net;
     t = $realtime * 1e-9;
     vin = vin_dc + 0.5 * ripple_pp * triangle(t);
-    frac = (t * 1e9 - edge_start) / edge_ns;
-    if (frac < 0.0) frac = 0.0;
-    if (frac > 1.0) frac = 1.0;
-    iload = iload_from + (iload_to - iload_from) * frac;
+    if (r_load > 0.0) begin
+      iload = (vout > 0.0) ? vout / r_load : 0.0;
+    end else begin
+      frac = (t * 1e9 - edge_start) / edge_ns;
+      if (frac < 0.0) frac = 0.0;
+      if (frac > 1.0) frac = 1.0;
+      iload = iload_from + (iload_to - iload_from) * frac;
+    end
+    if (ramp_on) begin
+      ramp_lin = rst_n ? ($realtime - t_release) / t_ramp_ns : 0.0;
+      if (ramp_lin > 1.0) ramp_lin = 1.0;
+      target = rst_n ? target + (ramp_lin - target) * 0.25 / tail_ns : 0.0;
+    end else begin
+      target = 1.0;
+    end
+    v_high = 0.803 * target;
+    v_low = 0.797 * target;
     i_array = (n_fine * g_fine + n_coarse * g_coarse) * (vin - vout);
     if (i_array < 0.0) i_array = 0.0;
     i_net = i_array - iload;
     vc = vc + i_net * dt / c_out;
     vout = vc + esr * i_net;
-  end
-
-  // Observers
-  real    v_min, v_max, v_sum;
-  int     v_count, q_min_seen, q_max_seen, toggles;
-  int     steps_in_excursion, worst_steps, excursions;
-  logic   observe = 1'b0;
-  logic [127:0] sw_last;
-
-  always @(posedge clk) begin
     if (observe) begin
       if (vout < v_min) v_min = vout;
       if (vout > v_max) v_max = vout;
       v_sum += vout;
       v_count++;
-      if (dut.q_n < q_min_seen) q_min_seen = dut.q_n;
-      if (dut.q_n > q_max_seen) q_max_seen = dut.q_n;
+    end
+  end
+
+  // VOUT every nanosecond from t_release
+  real trace_t [$], trace_v [$];
+  bit  trace_on = 1'b0;
+
+  always #1 if (trace_on && rst_n) begin
+    trace_t.push_back($realtime - t_release);
+    trace_v.push_back(vout);
+  end
+
+  // Observers of the count, once a clock
+  int  q_min_seen, q_max_seen, toggles, flags;
+  int  steps_in_excursion, worst_steps, excursions;
+  bit  lock_seen;
+  logic [127:0] sw_last;
+
+  always @(posedge clk) begin
+    int q;
+    if (observe) begin
+      q = dut.q_n;
+      if (q < q_min_seen) q_min_seen = q;
+      if (q > q_max_seen) q_max_seen = q;
       toggles += $countones(sw ^ sw_last);
+      if (dut.transient) flags++;
+      if (lock) lock_seen = 1'b1;
       if (dut.step_up || dut.step_down) steps_in_excursion++;
       if (dut.in_window && dut.side != dut.SIDE_IN) begin
         if (steps_in_excursion > worst_steps) worst_steps = steps_in_excursion;
@@ -107,28 +159,61 @@ module ctrl_tb;
     q_min_seen = 1000;
     q_max_seen = -1;
     toggles = 0;
+    flags = 0;
+    lock_seen = 1'b0;
     steps_in_excursion = 0;
     worst_steps = 0;
     excursions = 0;
     observe = 1'b1;
   endtask
 
+  function automatic real v_mean();
+    return (v_count > 0) ? v_sum / v_count : 0.0;
+  endfunction
+
   task automatic wait_us(input real us);
     #(us * 1000.0);
   endtask
 
   task automatic set_load(input real amps);
+    r_load = 0.0;
     iload_from = amps;
     iload_to = amps;
   endtask
 
+  // Release with the thresholds at final, VOUT at 0.8 V and the count at 0
   task automatic power_up(input real amps);
     rst_n = 1'b0;
+    ramp_on = 1'b0;
+    vin_dc = 1.1;
     vc = 0.8;
     vout = 0.8;
     set_load(amps);
     #40;
     rst_n = 1'b1;
+    t_release = $realtime;
+  endtask
+
+  // Segment against the input ripple: a segment top should meet a VIN minimum
+  real phase_worst;
+  int  tops;
+  bit  watch_phase = 1'b0;
+
+  always @(posedge clk) begin
+    real x;
+    if (watch_phase && dut.burst == dut.BURST_LOCK && dut.seg_up && !dut.seg_up_d && dut.seg_n != 0) begin
+      x = ripple_position($realtime * 1e-9);
+      if (x > 0.5) x = x - 1.0;
+      x = (x < 0.0) ? -x : x;
+      if (x > phase_worst) phase_worst = x;
+      tops++;
+    end
+  end
+
+  task automatic start_phase_watch();
+    phase_worst = 0.0;
+    tops = 0;
+    watch_phase = 1'b1;
   endtask
 
   // Verdicts
@@ -169,141 +254,386 @@ module ctrl_tb;
     $fclose(fd);
   endtask
 
-  // DC loads: the count dithers over at most 3 adjacent codes, one integral step per excursion
+  function automatic bit selected(input string name);
+    string item;
+    int start;
+    if (cases == "all") return 1'b1;
+    start = 0;
+    for (int i = 0; i <= cases.len(); i++) begin
+      if (i == cases.len() || cases.substr(i, i) == ",") begin
+        item = cases.substr(start, i - 1);
+        if (item == name) return 1'b1;
+        start = i + 1;
+      end
+    end
+    return 1'b0;
+  endfunction
+
+  function automatic real period_clocks(input real hz);
+    return 1.0e8 / hz;
+  endfunction
+
+  function automatic int learned_period();
+    return int'(dut.t_fall) + int'(dut.t_rise);
+  endfunction
+
+  // Wait for LOCK at most max_us; returns the time from now, or -1
+  task automatic wait_lock(input real max_us, output real us);
+    real t0;
+    t0 = $realtime;
+    us = -1.0;
+    fork
+      begin
+        wait (lock === 1'b1);
+        us = ($realtime - t0) * 1e-3;
+      end
+      wait_us(max_us);
+    join_any
+    disable fork;
+  endtask
+
+  // DC loads: the count dithers over at most 3 adjacent codes, one integral step per excursion, no LOCK
   task automatic dc_sweep();
-    power_up(1.5e-3);
+    bit locked_any;
+    int steps, seen;
+    locked_any = 1'b0;
+    burst_en = 1'b1;
     ripple_pp = 0.0;
+    power_up(1.5e-3);
     wait_us(3.0);
     for (int k = 0; k <= 20; k++) begin
       real amps;
       amps = 1.5e-3 + k * 0.05e-3;
+      // Steps per excursion from the load change on, the codes once settled
       set_load(amps);
+      start_observing();
       wait_us(2.0);
+      locked_any |= lock_seen;
+      steps = worst_steps;
+      seen = excursions;
       start_observing();
       wait_us(2.0);
       observe = 1'b0;
-      check($sformatf("%s_dc_%0.2fmA_codes", corner, amps * 1e3), q_max_seen - q_min_seen <= 2,
+      locked_any |= lock_seen;
+      if (worst_steps > steps) steps = worst_steps;
+      seen += excursions;
+      check($sformatf("%s_dc_%0.2fmA_codes", corner, amps * 1e3),
+            q_max_seen >= q_min_seen && q_max_seen - q_min_seen <= 2,
             $sformatf("count %0d..%0d, VOUT p-p %0.2f mV", q_min_seen, q_max_seen, (v_max - v_min) * 1e3));
-      check($sformatf("%s_dc_%0.2fmA_steps", corner, amps * 1e3), worst_steps <= 1,
-            $sformatf("%0d integral steps in the worst of %0d excursions", worst_steps, excursions));
+      check($sformatf("%s_dc_%0.2fmA_steps", corner, amps * 1e3), seen > 0 && steps <= 1,
+            $sformatf("%0d integral steps in the worst of %0d excursions", steps, seen));
     end
+    check($sformatf("%s_dc_no_lock", corner), !locked_any,
+          locked_any ? "LOCK rose at a DC input" : "LOCK stayed low over the DC sweep, 84 us");
   endtask
 
-  // 1 MHz input ripple at 2 mA: LOCK rises, N is learned; ripple and toggles with burst on and off
+  // 1 MHz input ripple at 2 mA: LOCK rises, the period is learned; ripple and toggles with burst on and off
   task automatic ripple(input bit enable, output real pp, output real per_period);
     real t_lock;
+    int period_at_lock;
     burst_en = enable;
     ripple_pp = 0.05;
     ripple_hz = 1.0e6;
+    ripple_phase = 0.0;
     power_up(2.0e-3);
-    t_lock = -1.0;
-    fork
-      begin
-        wait (lock === 1'b1);
-        t_lock = $realtime;
-      end
-      wait_us(20.0);
-    join_any
-    disable fork;
     if (enable) begin
-      check($sformatf("%s_ripple_lock", corner), t_lock > 0.0,
-            $sformatf("LOCK at %0.2f us, N = %0d, T_F = %0d, T_R = %0d clocks",
-                      t_lock * 1e-3, dut.seg_n, dut.t_fall, dut.t_rise));
-      if (t_lock < 0.0) wait_us(1.0);
-      else wait_us(1.0);
+      wait_us(1.0);
+      start_observing();
+      wait_lock(19.0, t_lock);
+      if (t_lock > 0.0) t_lock += 1.0;
+      period_at_lock = learned_period();
+      check($sformatf("%s_ripple_lock", corner), t_lock > 0.0 && t_lock <= 4.0,
+            $sformatf("LOCK %0.2f us after release, N = %0d, T_F = %0d, T_R = %0d clocks",
+                      t_lock, dut.seg_n, dut.t_fall, dut.t_rise));
+      wait_us(2.0);
+      observe = 1'b0;
+      check($sformatf("%s_ripple_period", corner),
+            t_lock > 0.0 && period_at_lock >= 99 && period_at_lock <= 101 && learned_period() >= 99 && learned_period() <= 101,
+            $sformatf("T_F + T_R = %0d clocks at LOCK, %0d 2 us later, against 100", period_at_lock, learned_period()));
+      check($sformatf("%s_ripple_no_flag", corner), v_count > 0 && flags == 0,
+            $sformatf("%0d slew-rate flags under the ripple from 1 us after release", flags));
     end else begin
       wait_us(6.0);
     end
     start_observing();
     wait_us(4.0);
     observe = 1'b0;
-    pp = (v_max - v_min) * 1e3;
+    pp = (v_count > 0) ? (v_max - v_min) * 1e3 : 1.0e3;
     per_period = toggles / 4.0;
     $display("INFO %s burst %0d: VOUT p-p %0.2f mV, mean %0.2f mV off 0.8 V, %0.1f toggles per ripple period",
-             corner, enable, pp, (v_sum / v_count - 0.8) * 1e3, per_period);
+             corner, enable, pp, (v_mean() - 0.8) * 1e3, per_period);
+  endtask
+
+  // A load ramp that the integral loop must follow raises the slew-rate flag
+  task automatic load_ramp();
+    real amps, rate;
+    burst_en = 1'b1;
+    ripple_pp = 0.0;
+    power_up(2.0e-3);
+    wait_us(3.0);
+    // 0.4 fine units of array current per clock for 40 clocks
+    rate = 0.4 * i_fine / 10.0;
+    amps = 2.0e-3 + 40.0 * 10.0 * rate;
+    edge_start = $realtime;
+    edge_ns = 400.0;
+    iload_from = 2.0e-3;
+    iload_to = amps;
+    start_observing();
+    wait_us(0.6);
+    observe = 1'b0;
+    edge_ns = 100.0;
+    check($sformatf("%s_sr_ramp", corner), flags > 0,
+          $sformatf("%0d slew-rate flags on a ramp of 2 to %0.2f mA in 400 ns", flags, amps * 1e3));
+  endtask
+
+  // Recovery from count 0 with the thresholds at final
+  task automatic recovery(input real amps);
+    burst_en = 1'b1;
+    ripple_pp = 0.0;
+    power_up(amps);
+    start_observing();
+    wait_us(3.0);
+    observe = 1'b0;
+    check($sformatf("%s_recover_%0.0fmA", corner, amps * 1e3), v_count > 0 && v_max - 0.8 <= 0.040,
+          $sformatf("from count 0: peak %0.1f mV above 0.8 V, minimum %0.1f mV", (v_max - 0.8) * 1e3, v_min * 1e3));
   endtask
 
   // 1 to 5 mA in 100 ns, started at each phase of the slew-rate detector
   task automatic load_step(input int phase);
-    real v_start, undershoot, settled_pp;
+    real v_start, lowest, highest, low_late, high_late;
+    int at_lowest;
     burst_en = 1'b1;
     ripple_pp = 0.0;
     power_up(1.0e-3);
     wait_us(3.0);
     start_observing();
     wait_us(1.0);
-    v_start = v_sum / v_count;
+    v_start = v_mean();
     observe = 1'b0;
     while (dut.sr_clock != 3'(phase)) @(posedge clk);
     edge_start = $realtime;
-    $display("INFO %s step at %0.0f ns", corner, edge_start);
     iload_from = 1.0e-3;
     iload_to = 5.0e-3;
-    start_observing();
-    wait_us(1.5);
-    undershoot = (v_start - v_min) * 1e3;
-    observe = 1'b0;
-    check($sformatf("%s_step_phase%0d_undershoot", corner, phase), undershoot <= 80.0,
-          $sformatf("undershoot %0.1f mV, then %0.1f mV above the start", undershoot, (v_max - v_start) * 1e3));
-    start_observing();
-    wait_us(2.0);
-    observe = 1'b0;
-    settled_pp = (v_max - v_min) * 1e3;
-    check($sformatf("%s_step_phase%0d_settled", corner, phase), settled_pp <= 12.0,
-          $sformatf("VOUT p-p %0.2f mV from 1.5 to 3.5 us after the step", settled_pp));
+    t_release = $realtime;
+    trace_t.delete();
+    trace_v.delete();
+    trace_on = 1'b1;
+    wait_us(3.0);
+    trace_on = 1'b0;
+    lowest = 10.0;
+    at_lowest = 0;
+    for (int i = 0; i < trace_t.size() && trace_t[i] < 1000.0; i++)
+      if (trace_v[i] < lowest) begin
+        lowest = trace_v[i];
+        at_lowest = i;
+      end
+    highest = -10.0;
+    low_late = 10.0;
+    high_late = -10.0;
+    for (int i = at_lowest; i < trace_t.size(); i++) begin
+      if (trace_v[i] > highest) highest = trace_v[i];
+      if (trace_t[i] >= 1000.0 && trace_v[i] < low_late) low_late = trace_v[i];
+      if (trace_t[i] >= 1000.0 && trace_v[i] > high_late) high_late = trace_v[i];
+    end
+    check($sformatf("%s_step_phase%0d_undershoot", corner, phase), trace_t.size() > 2000 && v_start - lowest <= 0.080,
+          $sformatf("undershoot %0.1f mV from %0.1f mV, %0.0f ns after the edge began",
+                    (v_start - lowest) * 1e3, v_start * 1e3, trace_t[at_lowest]));
+    check($sformatf("%s_step_phase%0d_overshoot", corner, phase), trace_t.size() > 2000 && highest - v_start <= 0.040,
+          $sformatf("then %0.1f mV above the start", (highest - v_start) * 1e3));
+    check($sformatf("%s_step_phase%0d_settled", corner, phase), trace_t.size() > 2000 && high_late - low_late <= 0.012,
+          $sformatf("VOUT p-p %0.2f mV from 1 to 3 us after the step", (high_late - low_late) * 1e3));
     set_load(1.0e-3);
   endtask
 
-  // Locked at 6 mA, the load falls to 0.2 mA: burst mode must end and VOUT return
+  // Locked at 6 mA, the load falls to 0.2 mA: burst mode must end within 0.5 us with the segment
+  // cleared, and VOUT stay within 25 mV of 0.8 V from 2 us after the fall
   task automatic fall_while_locked();
-    real mean;
+    real t_lock, worst, t_left;
+    int bst_at_leave;
     burst_en = 1'b1;
     ripple_pp = 0.05;
     ripple_hz = 1.0e6;
+    ripple_phase = 0.0;
     power_up(6.0e-3);
-    fork
-      wait (lock === 1'b1);
-      wait_us(20.0);
-    join_any
-    disable fork;
+    wait_lock(20.0, t_lock);
     wait_us(2.0);
-    $display("INFO %s locked at 6 mA: LOCK %0d, N = %0d", corner, lock, dut.seg_n);
+    $display("INFO %s at 6 mA: LOCK %0d, N = %0d", corner, lock, dut.seg_n);
+    if (lock !== 1'b1) begin
+      check($sformatf("%s_locked_fall", corner), 1'b0, "never locked at 6 mA, so nothing was tested");
+      return;
+    end
     edge_start = $realtime;
     iload_from = 6.0e-3;
     iload_to = 0.2e-3;
-    wait_us(4.0);
+    t_left = -1.0;
+    bst_at_leave = -1;
+    fork
+      begin
+        wait (dut.burst == dut.BURST_OFF);
+        t_left = ($realtime - edge_start) * 1e-3;
+        @(posedge clk);
+        bst_at_leave = dut.q_bst;
+      end
+      wait_us(2.0);
+    join_any
+    disable fork;
+    if ($realtime - edge_start < 2000.0) #(2000.0 - ($realtime - edge_start));
     start_observing();
     wait_us(2.0);
     observe = 1'b0;
-    mean = v_sum / v_count;
-    check($sformatf("%s_locked_fall_6_to_0.2mA", corner), mean > 0.785 && mean < 0.815,
-          $sformatf("mean VOUT %0.1f mV 4 to 6 us after the fall, LOCK %0d", mean * 1e3, lock));
+    worst = ((v_max - 0.8) > (0.8 - v_min)) ? v_max - 0.8 : 0.8 - v_min;
+    check($sformatf("%s_locked_fall", corner),
+          t_left >= 0.0 && t_left <= 0.5 && bst_at_leave == 0 && v_count > 0 && worst <= 0.025,
+          $sformatf("burst mode left %0.2f us after the fall with Q_BST %0d; VOUT %0.1f..%0.1f mV from 2 to 4 us",
+                    t_left, bst_at_leave, v_min * 1e3, v_max * 1e3));
   endtask
 
-  // Ripple asynchronous to the clock, then a frequency change, then no ripple
-  task automatic asynchronous_ripple();
-    real pp;
+  // Segment against an input ripple: period within a clock, tops within an eighth of a period of VIN's minimum
+  task automatic segment_check(input string name, input real hz, input real span_us);
+    real pp, want;
+    int period;
+    want = period_clocks(hz);
+    start_observing();
+    start_phase_watch();
+    wait_us(span_us);
+    observe = 1'b0;
+    watch_phase = 1'b0;
+    period = learned_period();
+    pp = (v_max - v_min) * 1e3;
+    check(name,
+          lock_seen && lock === 1'b1 && tops >= 2 && phase_worst <= 0.125 &&
+          $itor(period) >= want - 1.0 && $itor(period) <= want + 1.0 && pp <= 12.0,
+          $sformatf("T_F + T_R %0d clocks against %0.1f, %0d segment tops, worst %0.1f clocks from VIN's minimum, VOUT p-p %0.2f mV",
+                    period, want, tops, phase_worst * want, pp));
+  endtask
+
+  task automatic set_ripple_hz(input real hz);
+    real t, x;
+    t = $realtime * 1e-9;
+    x = t * ripple_hz + ripple_phase;
+    ripple_hz = hz;
+    ripple_phase = x - t * hz;
+  endtask
+
+  // Ripple asynchronous to the clock, a frequency change while locked, and a ripple stop
+  task automatic resynchronise();
+    real t_lock, t_stop, t_empty;
+    int period;
+    bit relocked, was_locked;
     burst_en = 1'b1;
     ripple_pp = 0.05;
-    ripple_hz = 0.9731e6;
-    power_up(2.0e-3);
-    wait_us(10.0);
     ripple_hz = 0.9331e6;
-    wait_us(20.0);
-    start_observing();
-    wait_us(10.0);
-    observe = 1'b0;
-    pp = (v_max - v_min) * 1e3;
-    check($sformatf("%s_async_ripple", corner), pp <= 12.0,
-          $sformatf("VOUT p-p %0.2f mV over 10 us, 20 us after the ripple moved to 0.933 MHz", pp));
+    ripple_phase = 0.0;
+    power_up(2.0e-3);
+    wait_lock(10.0, t_lock);
+    wait_us(2.0);
+    segment_check($sformatf("%s_async_ripple", corner), 0.9331e6, 6.0);
+
+    ripple_phase = 0.0;
+    set_ripple_hz(1.0e6);
+    wait_lock(10.0, t_lock);
+    wait_us(3.0);
+    if (lock === 1'b1) begin
+      set_ripple_hz(0.96e6);
+      wait_us(3.0);
+      segment_check($sformatf("%s_ripple_0.96MHz", corner), 0.96e6, 4.0);
+    end else begin
+      check($sformatf("%s_ripple_0.96MHz", corner), 1'b0, "never locked at 1 MHz, so nothing was tested");
+    end
+
+    // Stop at a crossing of the mean, so that VIN does not jump
+    period = learned_period();
+    while (!(ripple_position($realtime * 1e-9) > 0.25 && ripple_position($realtime * 1e-9) < 0.26)) #0.25;
+    was_locked = (lock === 1'b1);
     ripple_pp = 0.0;
-    wait_us(10.0);
+    t_stop = $realtime;
+    t_empty = -1.0;
+    fork
+      begin
+        wait (dut.q_bst == 0 && dut.burst != dut.BURST_LOCK);
+        t_empty = $realtime - t_stop;
+      end
+      wait_us(10.0);
+    join_any
+    disable fork;
     start_observing();
-    wait_us(5.0);
+    wait_us(4.0);
     observe = 1'b0;
-    pp = (v_max - v_min) * 1e3;
-    check($sformatf("%s_ripple_stop", corner), pp <= 12.0,
-          $sformatf("VOUT p-p %0.2f mV once the ripple stopped, LOCK %0d", pp, lock));
+    relocked = lock_seen;
+    check($sformatf("%s_ripple_stop", corner),
+          was_locked && period > 0 && t_empty >= 0.0 && t_empty <= 10.0 * period && !relocked,
+          $sformatf("%s; segment empty %0.0f clocks after the stop against a learned period of %0d, LOCK %s in the next 4 us",
+                    was_locked ? "locked at the stop" : "not locked at the stop, so nothing was tested",
+                    t_empty / 10.0, period, relocked ? "rose again" : "stayed low"));
+  endtask
+
+  // Start from VOUT = 0 V behind the ramping target, a resistive load
+  task automatic start_up(input real ramp_ns, input real amps, input bit cleared, output int coarse_clocks);
+    burst_en = 1'b1;
+    ripple_pp = 0.0;
+    rst_n = 1'b0;
+    hi_clear = cleared ? 1'b1 : 1'b0;
+    lo_clear = cleared ? 1'b0 : 1'b1;
+    ramp_on = 1'b1;
+    t_ramp_ns = ramp_ns;
+    vin_dc = (corner == "ss") ? 0.95 : (corner == "tt") ? 1.1 : 1.32;
+    vc = 0.0;
+    vout = 0.0;
+    r_load = 0.8 / amps;
+    #40;
+    rst_n = 1'b1;
+    t_release = $realtime;
+    coarse_clocks = 0;
+    fork
+      repeat (int'(ramp_ns / 10.0) + 10) begin
+        @(posedge clk);
+        if (dut.coarse) coarse_clocks++;
+      end
+      wait_us(4.0);
+    join
+    hi_clear = 1'b1;
+    lo_clear = 1'b0;
+    ramp_on = 1'b0;
+    vin_dc = 1.1;
+  endtask
+
+  task automatic start_case(input real ramp_ns, input real amps, input bit cleared);
+    real final_v, peak, settle;
+    int coarse_clocks, samples;
+    trace_t.delete();
+    trace_v.delete();
+    trace_on = 1'b1;
+    start_up(ramp_ns, amps, cleared, coarse_clocks);
+    trace_on = 1'b0;
+    // Final value: the mean over 3 to 4 us after release
+    final_v = 0.0;
+    samples = 0;
+    for (int i = 0; i < trace_t.size(); i++)
+      if (trace_t[i] >= 3000.0) begin
+        final_v += trace_v[i];
+        samples++;
+      end
+    final_v = (samples > 0) ? final_v / samples : 10.0;
+    settle = -1.0;
+    peak = -10.0;
+    for (int i = 0; i < trace_t.size(); i++) begin
+      if (trace_v[i] - final_v > peak) peak = trace_v[i] - final_v;
+      if (trace_v[i] > final_v + 0.010 || trace_v[i] < final_v - 0.010) settle = trace_t[i];
+    end
+    settle = (settle + 1.0) * 1e-3;
+    if (cleared) begin
+      check($sformatf("%s_start_%0.1fus_%0.1fmA_coarse", corner, ramp_ns * 1e-3, amps * 1e3), coarse_clocks == 0,
+            $sformatf("%0d clocks of coarse steps while the target ramps", coarse_clocks));
+      check($sformatf("%s_start_%0.1fus_%0.1fmA_settle", corner, ramp_ns * 1e-3, amps * 1e3),
+            samples > 500 && settle <= 2.0,
+            $sformatf("within 10 mV of %0.1f mV %0.2f us after release", final_v * 1e3, settle));
+      check($sformatf("%s_start_%0.1fus_%0.1fmA_overshoot", corner, ramp_ns * 1e-3, amps * 1e3),
+            samples > 500 && peak <= 0.040,
+            $sformatf("peak %0.1f mV above final", peak * 1e3));
+    end else begin
+      $display("INFO %s start T_RAMP %0.1f us, %0.1f mA, latches HI = 0, LO = 1: settled %0.2f us, peak %0.1f mV above final",
+               corner, ramp_ns * 1e-3, amps * 1e3, settle, peak * 1e3);
+    end
   endtask
 
   initial begin
@@ -311,37 +641,72 @@ module ctrl_tb;
     real pp_on, pp_off, toggles_on, toggles_off;
     if (!$value$plusargs("corner=%s", corner)) corner = "tt";
     if (!$value$plusargs("misses=%s", misses)) misses = "tests/cases/ctrl_known_misses.txt";
+    if (!$value$plusargs("cases=%s", cases)) cases = "all";
     read_misses(misses);
-    if (corner == "ss")
+    if (corner == "ss") begin
       i_coarse = 0.35e-3;
-    else if (corner == "tt")
+      v_wake = 0.55;
+    end else if (corner == "tt") begin
       i_coarse = 0.55e-3;
-    else if (corner == "ff")
+      v_wake = 0.45;
+    end else if (corner == "ff") begin
       i_coarse = 1.30e-3;
-    else begin
+      v_wake = 0.40;
+    end else begin
       $fatal(1, "unknown corner %s", corner);
     end
     i_fine = i_coarse / 4.0;
     g_coarse = i_coarse / 0.3;
     g_fine = i_fine / 0.3;
-    $display("corner %s: coarse unit %0.3f mA, fine unit %0.3f mA at VSD 0.3 V", corner, i_coarse * 1e3, i_fine * 1e3);
+    $display("corner %s: coarse unit %0.3f mA, fine unit %0.3f mA at VSD 0.3 V, comparators decide above %0.2f V",
+             corner, i_coarse * 1e3, i_fine * 1e3, v_wake);
 
-    $display("DC loads 1.5 to 2.5 mA");
-    dc_sweep();
-    $display("Ripple, burst on and off");
-    ripple(1'b1, pp_on, toggles_on);
-    ripple(1'b0, pp_off, toggles_off);
-    check($sformatf("%s_ripple_pp", corner), pp_on <= 12.0, $sformatf("%0.2f mV with burst mode", pp_on));
-    check($sformatf("%s_toggles", corner), toggles_on < toggles_off,
-          $sformatf("%0.1f toggles per period with burst mode, %0.1f without", toggles_on, toggles_off));
-    $display("Load steps");
-    for (int phase = 0; phase < 8; phase++) load_step(phase);
-    $display("Mode changes");
-    fall_while_locked();
-    asynchronous_ripple();
+    if (selected("dc")) begin
+      $display("DC loads 1.5 to 2.5 mA");
+      dc_sweep();
+    end
+    if (selected("ripple")) begin
+      $display("Ripple, burst on and off");
+      ripple(1'b1, pp_on, toggles_on);
+      ripple(1'b0, pp_off, toggles_off);
+      check($sformatf("%s_ripple_pp", corner), pp_on <= 12.0, $sformatf("%0.2f mV with burst mode", pp_on));
+      check($sformatf("%s_toggles", corner), toggles_on < toggles_off,
+            $sformatf("%0.1f toggles per period with burst mode, %0.1f without", toggles_on, toggles_off));
+    end
+    if (selected("ramp")) begin
+      $display("Slew-rate flag on a load ramp");
+      load_ramp();
+    end
+    if (selected("recovery")) begin
+      $display("Recovery from count 0");
+      recovery(2.0e-3);
+      recovery(10.0e-3);
+    end
+    if (selected("step")) begin
+      $display("Load steps");
+      for (int phase = 0; phase < 8; phase++) load_step(phase);
+    end
+    if (selected("fall")) begin
+      $display("Load fall while locked");
+      fall_while_locked();
+    end
+    if (selected("resync")) begin
+      $display("Asynchronous, moving and stopped ripple");
+      resynchronise();
+    end
+    if (selected("start")) begin
+      $display("Start-up from 0 V behind the ramping target");
+      for (int r = 0; r < 3; r++)
+        for (int l = 0; l < 2; l++) begin
+          start_case((r == 0) ? 700.0 : (r == 1) ? 1000.0 : 1400.0, (l == 0) ? 0.2e-3 : 10.0e-3, 1'b1);
+        end
+      for (int l = 0; l < 2; l++)
+        start_case(1000.0, (l == 0) ? 0.2e-3 : 10.0e-3, 1'b0);
+    end
 
     $display("%0d passed, %0d failed", passed, failed);
     if (missed != 0) $display("%0d listed misses", missed);
+    if (passed + failed + missed == 0) $fatal(1, "no check ran");
     if (failed != 0) $fatal(1, "%0d checks failed", failed);
     $finish;
   end
