@@ -4,7 +4,7 @@
 .include ripple_input.sp
 
 .save v(vout) v(lock) v(vdig)
-.tran 1n 7.5u
+.tran 1n 8u
 
 .control
 run

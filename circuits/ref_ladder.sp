@@ -10,9 +10,10 @@ XR4 n3 b vss rppd w=2u l=12u b=0
 
 * soft-start switch and hold capacitor of one threshold
 .subckt ref_ladder_filter tap out vss vin rst_b
-XM1 tap rst_b out vin sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; series switch, open in reset, 2 kOhm at ss
+XRS tap rs vss rppd w=1u l=77u b=0   ; 20 kOhm: with the ladder, VREF_L 0.45 V 0.38 us and 0.79 V 1.25 us after release at tt
+XM1 rs rst_b out vin sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; series switch, open in reset, 2 kOhm at ss
 XM2 out rst_b vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; long L, low leakage hot
-XC1 out vss cap_cmim w=48u l=48u   ; 3.5 pF, ramp tau 140 ns with the ladder (taps share it)
+XC1 out vss cap_cmim w=48u l=48u   ; 3.5 pF hold and kick filter
 .ends ref_ladder_filter
 
 .subckt ref_ladder VREF VIN VSS RST_N VREF_H VREF_L VPOR

@@ -2,13 +2,19 @@
 
 .subckt window_cmp VIN VSS CLK VOUT VREF_H VREF_L RST_N HI LO
 
-* upper threshold, HI from the side that the clear sets
-XCH VIN VSS CLK VOUT VREF_H outp_h outn_h cmp_strongarm
-XLH VIN VSS outp_h outn_h RST_N below_h HI sr_latch
+* The clear reads "VOUT below the window" (HI = 0, LO = 1). While VOUT and both
+* thresholds are below the input pairs' threshold at start-up, neither
+* comparator decides and the latches keep that state, so the controller steps
+* VOUT up at its start-up rate until VOUT wakes the comparators: then VOUT is
+* the higher input of both, and both decide "above" until the target passes it.
 
-* lower threshold
+* upper threshold, HI = VOUT above VREF_H (OUTN low)
+XCH VIN VSS CLK VOUT VREF_H outp_h outn_h cmp_strongarm
+XLH VIN VSS outn_h outp_h RST_N HI below_h sr_latch
+
+* lower threshold, LO = VREF_L above VOUT (OUTN low)
 XCL VIN VSS CLK VREF_L VOUT outp_l outn_l cmp_strongarm
-XLL VIN VSS outn_l outp_l RST_N LO above_l sr_latch
+XLL VIN VSS outp_l outn_l RST_N above_l LO sr_latch
 
 * kick-cancelling dummies on the thresholds
 * Each dummy holds the input device's channel charge while the comparator

@@ -13,7 +13,8 @@ module tinrail_ctrl #(
   parameter int SR_QUALIFY  = 4,     // quiet intervals before burst mode
   parameter int TURN_HYST   = 2,     // count change that confirms a turning point
   parameter int RESIDUAL    = 3,     // integral count span in one locked half period that empties the segment
-  parameter int START       = 200,   // clocks after release without coarse steps or burst mode
+  parameter int START       = 160,   // clocks after release without coarse steps or burst mode: the
+                                     // soft-start target is within 10 mV of final 1.25 us after release at tt
   parameter int HALF_MIN    = 20,    // plausible half period of the input ripple, clocks
   parameter int HALF_MAX    = 1000
 ) (
@@ -424,8 +425,8 @@ module tinrail_ctrl #(
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      hi_q      <= 1'b1;
-      lo_q      <= 1'b0;
+      hi_q      <= 1'b0;   // the comparators' latches clear to "VOUT below"
+      lo_q      <= 1'b1;
       side      <= SIDE_IN;
       run       <= '0;
       holdoff   <= '0;

@@ -19,9 +19,9 @@ module ctrl_tb;
   real t_release = 0.0, t_ramp_ns = 1000.0, tail_ns = 50.0;
   real target = 1.0, ramp_lin;
   real v_high, v_low;
-  bit  hi_clear = 1'b1, lo_clear = 1'b0;
+  bit  hi_clear = 1'b0, lo_clear = 1'b1;   // the latches clear to "VOUT below"
 
-  logic         clk = 1'b0, rst_n = 1'b0, hi = 1'b1, lo = 1'b0, burst_en = 1'b1;
+  logic         clk = 1'b0, rst_n = 1'b0, hi = 1'b0, lo = 1'b1, burst_en = 1'b1;
   logic [127:0] sw, sw_gate;
   logic         lock;
   string        corner, cases;
@@ -572,8 +572,8 @@ module ctrl_tb;
     burst_en = 1'b1;
     ripple_pp = 0.0;
     rst_n = 1'b0;
-    hi_clear = cleared ? 1'b1 : 1'b0;
-    lo_clear = cleared ? 1'b0 : 1'b1;
+    hi_clear = cleared ? 1'b0 : 1'b1;
+    lo_clear = cleared ? 1'b1 : 1'b0;
     ramp_on = 1'b1;
     t_ramp_ns = ramp_ns;
     vin_dc = (corner == "ss") ? 0.95 : (corner == "tt") ? 1.1 : 1.32;
@@ -591,8 +591,8 @@ module ctrl_tb;
       end
       wait_us(4.0);
     join
-    hi_clear = 1'b1;
-    lo_clear = 1'b0;
+    hi_clear = 1'b0;
+    lo_clear = 1'b1;
     ramp_on = 1'b0;
     vin_dc = 1.1;
   endtask
@@ -631,7 +631,7 @@ module ctrl_tb;
             samples > 500 && peak <= 0.040,
             $sformatf("peak %0.1f mV above final", peak * 1e3));
     end else begin
-      $display("INFO %s start T_RAMP %0.1f us, %0.1f mA, latches HI = 0, LO = 1: settled %0.2f us, peak %0.1f mV above final",
+      $display("INFO %s start T_RAMP %0.1f us, %0.1f mA, latches left at HI = 1, LO = 0 (a clear that failed): settled %0.2f us, peak %0.1f mV above final",
                corner, ramp_ns * 1e-3, amps * 1e3, settle, peak * 1e3);
     end
   endtask
