@@ -240,8 +240,9 @@ def startup(waves, final_span):
     figures["overshoot_mv"] = max(0.0, maximum(time, vout, t_release, end) - final) * 1e3
     figures["release_us"] = t_release * 1e6
 
-    # First decision after release: HI leaves its cleared 1, LO leaves its cleared 0
-    for name, rising in (("hi", False), ("lo", True)):
+    # First decision after release: the latches clear to "VOUT below", so HI leaves its
+    # cleared 0 and LO its cleared 1
+    for name, rising in (("hi", True), ("lo", False)):
         signal = vector(waves, f"v(xdut.{name})")
         difference = [s - h for s, h in zip(signal, half)]
         t_first = crossing(time, difference, 0.0, rising=rising, after=t_release)

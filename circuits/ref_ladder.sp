@@ -12,7 +12,7 @@ XR4 n3 b vss rppd w=2u l=12u b=0
 .subckt ref_ladder_filter tap out vss vin rst_b
 XRS tap rs vss rppd w=1u l=77u b=0   ; 20 kOhm: with the ladder, VREF_L 0.45 V 0.38 us and 0.79 V 1.25 us after release at tt
 XM1 rs rst_b out vin sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; series switch, open in reset, 2 kOhm at ss
-XM2 out rst_b vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; long L, low leakage hot
+XM2 out rst_b vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; 8 uA at tt: empties the 3.5 pF in 0.35 us, about the POR release delay; a 40 ns reset takes 94 mV (tt); long L, low leakage hot
 XC1 out vss cap_cmim w=48u l=48u   ; 3.5 pF hold and kick filter
 .ends ref_ladder_filter
 

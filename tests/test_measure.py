@@ -270,8 +270,8 @@ class StartUp(unittest.TestCase):
             "v(vout)": vout,
             "v(vin)": lambda t: 1.1,
             "v(xdut.rst_n)": lambda t: 1.1 * (t >= 0.5e-6),
-            "v(xdut.hi)": lambda t: 1.1 * (t < t_hi),
-            "v(xdut.lo)": lambda t: 1.1 * (t >= t_lo),
+            "v(xdut.hi)": lambda t: 1.1 * (t >= t_hi),
+            "v(xdut.lo)": lambda t: 1.1 * (t < t_lo),
         }, stop=3e-6)
 
     def test_known_settling_overshoot_and_decisions(self):
@@ -296,8 +296,8 @@ class StartUp(unittest.TestCase):
                 "v(vout)": lambda t: 0.8 + 0.02 * triangle(t, 0.2e-6),
                 "v(vin)": lambda t: 1.1,
                 "v(xdut.rst_n)": lambda t: 1.1 * (t >= 0.5e-6),
-                "v(xdut.hi)": lambda t: 1.1,
-                "v(xdut.lo)": lambda t: 0.0,
+                "v(xdut.hi)": lambda t: 0.0,
+                "v(xdut.lo)": lambda t: 1.1,
             }, stop=3e-6)
             code, figures, text = run("startup", path)
         self.assertEqual(code, 0)
