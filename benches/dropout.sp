@@ -7,7 +7,7 @@ VIN vsource 0 {vdd}
 BLOAD vout 0 I={iload}*min(1, max(V(vout), 0)/0.7)
 
 * start near the operating point, controller released about 50 ns in
-.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}
 
 * Near dropout at slow the comparators regenerate slowly, and with a looser
 * charge tolerance Newton diverges there (doc/failures.md).

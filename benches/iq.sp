@@ -10,7 +10,7 @@ VSENSE vout vload 0
 BLOAD vload 0 I={iload}*min(1, max(V(vload), 0)/0.7)
 
 * start near the operating point, controller released about 50 ns in
-.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}
 
 .save v(vout) v(vesr) v(vout_core) i(vin) i(vsense)
 .tran 1n 1.8u

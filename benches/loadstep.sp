@@ -10,7 +10,7 @@ VSTEP istep 0 PWL(0 1 1.5u 1 1.6u 5)
 BLOAD vout 0 I=1e-3*V(istep)*min(1, max(V(vout), 0)/0.7)
 
 * start near the operating point, controller released about 50 ns in
-.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}
 
 .save v(vout) v(istep)
 .tran 1n 2.85u

@@ -7,4 +7,4 @@ BLOAD vout 0 I={iload}*min(1, max(V(vout), 0)/0.7)
 
 * start near the operating point; the POR delay capacitor is part charged, so
 * the controller is released inside the run, about 50 ns in
-.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.xpor.dly)={0.45*vdd}
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}

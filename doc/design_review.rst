@@ -34,8 +34,9 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - A soft start that ramps the count reaches the window with 12-25 mA
        of surplus current.
      - blocks
-     - The target ramps behind the ladder instead, and the loop tracks it.
-       The first cut's ramp is still too fast (F10): open.
+     - The target ramps behind the ladder instead, and the loop tracks it;
+       the ramp was slowed and the start made independent of decisions near
+       0 V (F10).
      - ``startup`` at both loads and every corner.
    * - R3
      - Uniform units move VOUT by 2 mV per clock at ff, so one step per
@@ -49,15 +50,17 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
        at DC.
      - blocks (stretch rows)
      - Fine units, step times from an accumulator, resynchronisation at the
-       count's turning points, LOCK only with a learned ripple. LOCK at DC is
-       still seen (F9): open.
+       count's turning points, LOCK only with a learned ripple whose half
+       periods repeat (F9).
      - ``ripple`` prints ``lock_us``; controller-bench ripple cases.
    * - R5
      - The slew flag comes 5-12 clocks after LO, and 8-unit steps then ring
        (+63/-47 mV).
      - margin
      - Coarse mode after a run of same-side decisions, cleared by the first
-       decision inside. The ring after a coarse run is S4: open.
+       decision inside; the count reloads at the midpoint when a coarse run
+       ends (S4). The overshoot after the dip still reaches 45-58 mV on the
+       model plant at ss and ff (listed misses).
      - ``loadstep``; controller bench, the step at each detector phase.
    * - R6
      - With 2 mV comparator offset the window spread puts about a quarter of
@@ -116,16 +119,21 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - Two controller-bench checks pass when they saw nothing (an int
        compared with an unsigned count).
      - flow
-     - Open: a check that saw nothing fails, shown on a copy with a
-       deliberate test bug.
+     - A check that saw nothing fails and the count is compared signed. Two
+       deliberate test bugs, applied as patches to a copy, make the two
+       repaired checks fail (``make ctrl-bugs``).
      - ``make ctrl-bench``.
    * - F5
      - From count 0 with the thresholds final, the coarse run carries VOUT to
        0.996 V.
      - blocks
-     - Benches now start with the POR releasing inside the run and the
-       latches cleared. The balanced reload after a coarse run is open.
-     - ``startup``, ``loadstep``.
+     - Benches start with the POR releasing inside the run and the latches
+       cleared. A coarse run, or a long same-side run in the start window,
+       ends with the count reloaded midway between its trip and present
+       values; a planted bug without the reload fails the recovery case.
+     - Controller bench, recovery from count 0 at 2 and 10 mA (at most
+       40 mV); ``loadstep`` prints ``overshoot_mv`` and ``settled_pp_mv``
+       (project rows ``loadstep_overshoot``, ``loadstep_settled``).
    * - F6
      - Burst mode gains nothing at tt, and at slow LOCK never rises and the
        ripple is 18.2 mV.
@@ -143,21 +151,34 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - The slew-rate detector drops a clock and K is at the reachable
        maximum, so the flag never rises.
      - blocks
-     - Open.
-     - Controller bench.
+     - Every clock of the interval counts, and K = 2. Integral steps alone
+       make at most two net steps in 8 clocks before coarse mode takes over,
+       so coarse steps count too until the flag has risen for that transient.
+       The flag still rises under the ripple at some plants (listed miss).
+     - Controller bench: the flag on a load ramp; a planted bug that counts
+       integral steps only fails it.
    * - F9
      - Learning times from the moment it starts, LOCK never re-times, and a
        DC dither locks.
      - blocks
-     - Open.
+     - The first turning point only starts the timing; LOCK needs both half
+       periods plausible (20-1000 clocks) and each repeated within an eighth;
+       while locked every turning point of the whole count re-times the
+       segment. LOCK now takes 4.7 us at tt and 9.8 us at ss on the model
+       plant, and never at ff; the re-timing cases (S3) still miss.
      - Controller bench at DC and at 1 MHz.
    * - F10
      - The soft-start filter outruns the loop while the comparators cannot
        decide near 0 V.
      - blocks
-     - Open: a linear target ramp of about 1 us and a start that does not
-       rely on decisions near 0 V.
-     - ``startup`` prints each comparator's first decision.
+     - A 20 kOhm resistor behind each soft-start switch (VREF_L at 0.79 V
+       1.25 us after release at tt), the latches cleared to "VOUT below" so
+       that the loop lifts VOUT to where the comparators wake, and a
+       160-clock start window without coarse runs or burst mode.
+     - ``startup`` at both loads (tt: settled 1.08 and 1.28 us, overshoot
+       4.4 and 4.0 mV, schematic, ``signoff sim``); controller-bench start
+       cases from VOUT = 0 V at three ramp lengths, and with a clear that
+       failed.
    * - F11
      - HI, LO and RST_N enter through ideal unloaded bridges, the board has
        no VIN strap, and the top-level netlist has no generator.
@@ -170,33 +191,45 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - Near 0 V the NMOS-input comparators do not decide, and an unreset
        latch can start the loop high, overshooting by about 0.3 V.
      - blocks
-     - The latches are cleared by RST_N to HI = 1, LO = 0. Deciding from 0 V,
-       or a start that does not need it, is open.
+     - The latches are cleared by RST_N, to "VOUT below" (HI = 0, LO = 1)
+       rather than the case's suggestion: with no coarse run in the start
+       window the count rises one unit per clock, and once VOUT is above the
+       input pairs' threshold both comparators see VOUT as their higher input
+       and decide "above", so VOUT waits there for the target. Fixed.
      - ``startup`` from a VIN ramp.
    * - S2
      - Locked at 6 mA, a fall to 0.2 mA leaves the segment sweeping and VOUT
        settles near 1.0 V.
      - blocks
-     - Open: a coarse run, or HI with no integral count left, ends burst
-       mode and clears the segment.
-     - Controller bench, the locked fall.
+     - A coarse run, or HI with no integral count left, ends burst mode and
+       clears the segment and LOCK. Fixed on the model plant at ss and ff; at
+       tt the case never locks at 6 mA (listed miss).
+     - Controller bench, the locked fall, with a planted bug; ``fall`` on
+       transistors at tt (``make fall-tt``, outside CI).
    * - S3
      - Once the segment cancels the ripple nothing re-times it, so a drifting
        ripple ends in antiphase.
      - blocks
-     - Open: re-timing at every turning point while locked.
+     - Every turning point of the whole count re-times the segment while
+       locked, and a residual of 3 empties it. Still open: the asynchronous,
+       0.96 MHz and ripple-stop cases miss on the model plant (listed).
      - Controller bench, asynchronous ripple, frequency change and stop.
    * - S4
      - A coarse run ends with a large surplus and starts a growing
        oscillation after a 1-5 mA step.
      - blocks
-     - Open: reload at a balanced estimate, and a settled p-p figure.
+     - Reload midway between the trip count and the present one when a
+       coarse run ends; settled p-p and overshoot rows on ``loadstep``.
+       Fixed at tt; the model plant still overshoots 45-58 mV after the dip
+       at ss and ff.
      - ``loadstep`` prints ``settled_pp_mv``; ``regulation`` prints
        ``vout_pp_mv``.
    * - S5
      - A comparator that takes the whole half clock leaves no time for the
        controller's logic.
      - margin
-     - Open: decision by about 4 ns, or HI and LO captured in a VIN-domain
-       flop with the extra clock in the loop budget.
+     - HI and LO are registered alone on the capturing edge and used one
+       clock later (the extra clock is in the loop law's hold-off of 3). The
+       1 ns ready margin at slow is the project row ``cmp_ready``; the flow's
+       input delay for HI and LO waits for the flow (not built).
      - ``cmp`` at slow.

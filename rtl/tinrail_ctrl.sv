@@ -81,7 +81,7 @@ module tinrail_ctrl #(
   logic [QW-1:0]     lvl_max, lvl_max_d, lvl_min, lvl_min_d;
   dir_t              dir, dir_d;
   logic [1:0]        turns, turns_d, matched, matched_d;
-  logic              starting, starting_d, flagged, flagged_d, start_long, start_long_d, start_run;
+  logic              starting, starting_d, flagged, flagged_d, start_long, start_long_d, start_run, start_cancel;
   logic [7:0]        start_count, start_count_d;
 
   // Decisions
@@ -202,9 +202,14 @@ module tinrail_ctrl #(
       q_value = q_value - $signed({{QW{1'b0}}, coarse_size_d});
     q_n_d = clamp(q_value);
 
-    // Start window: the target still ramps, so no coarse run, no hold-off and no burst mode
-    starting_d = (start_count != 0);
-    start_count_d = (start_count != 0) ? start_count - 1 : start_count;
+    // Start window: the target still ramps, so no coarse run, no hold-off and no burst mode.
+    // A start from an empty output reads "below" on its first clocks (the latches' clear, or
+    // the target above VOUT). Any other decision within the first four clocks means that
+    // VOUT was already charged when the reset ended, so the loop regulates at once, coarse
+    // steps included, instead of letting a loaded output collapse at one unit per clock.
+    start_cancel  = (start_count > 8'(START - 4)) && !below;
+    starting_d    = (start_count != 0) && !start_cancel;
+    start_count_d = start_cancel ? 8'd0 : (start_count != 0) ? start_count - 1 : start_count;
 
     // Slew-rate detector: integral steps on every clock of the interval
     // Coarse steps count too until the flag has risen for this transient

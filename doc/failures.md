@@ -55,13 +55,35 @@ delay capacitor part charged, so the controller is released about 40 ns into
 the run and the soft start runs as on silicon.
 
 ## Start-up overshoot and slow recovery
-Once released, the thresholds ramp faster than the loop follows, and the NMOS
-input pairs do not decide near 0 V. At 10 mA VOUT first falls to about 0.29 V
-(tt, 1.0 V) before the loop catches up; at 0.2 mA it overshoots to 0.84-0.86 V
-and decays at the load's 43 mV/µs. The start-up overshoot at 0.2 mA is
-62.7 mV (tt), 70.8 mV (fast) and 44.0 mV (slow), and the 1.3 µs regulation runs
-end before VOUT settles at slow and at 0.2 mA. Open (pending
-`startup_overshoot`, `vout_mean`).
+Once released, the first cut's thresholds ramped faster than the loop follows
+(VREF_L at 0.45 V 0.27 µs and at 0.79 V 0.84 µs after release, ladder bench at
+tt), and the NMOS input pairs do not decide near 0 V, so the latches kept their
+clear state (then HI = 1, LO = 0: "VOUT above") and the count stayed at 0
+until the target had passed the comparators' wake level. The loop then caught
+up from VOUT = 0 V with coarse steps and overshot: at 0.2 mA 62.7 mV (tt),
+70.8 mV (fast) and 44.0 mV (slow), decaying at the load's 43 mV/µs.
+
+Attempts, each `signoff sim signoff/tinrail.toml startup --corner tt` (both
+loads, schematic):
+
+| attempt | 0.2 mA: settle, overshoot | 10 mA: settle, overshoot |
+|---|---|---|
+| first cut | not settled in 2.8 µs, 96 mV (one scratch run) | 0.79 µs, 3.4 mV |
+| 20 kΩ in series with each soft-start switch (VREF_L 0.79 V 1.25 µs after release), first-cut controller | 1.58 µs, 27.5 mV | 1.18 µs, 3.2 mV |
+| the same ramp, latches clear to "VOUT below" (HI = 0, LO = 1), 160-clock start window without coarse runs or burst mode | 1.08 µs, 4.4 mV | 1.28 µs, 4.0 mV |
+
+The kept fix is the last row. With the latches cleared to "below", the loop
+steps VOUT up from release at one unit per clock; the comparators wake as
+soon as VOUT is above their input pairs' threshold, VOUT being then the higher
+input of both, and they hold VOUT there ("above") until the ramping target
+passes it. So the start does not depend on a decision near 0 V, and VOUT
+meets the target well below 0.8 V instead of catching up from 0 V. The
+controller bench runs the same start on its model plant from VOUT = 0 V, with
+the latches cleared and with a clear that failed (`make ctrl-bench`,
+start cases). The soft-start discharge device was weakened to 8 µA at tt
+(the POR's release delay still empties the hold capacitor), so that the 40 ns
+reset of the top-level benches that start near their operating point takes
+0.094 V off the thresholds (ladder bench, tt) instead of emptying them.
 
 ## Upper comparator blind in one mismatch sample at VIN 1.0 V
 In mismatch sample 1 at VIN 1.0 V, 10 mA, HI never rose while VOUT_core sat
