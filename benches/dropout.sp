@@ -4,7 +4,8 @@
 
 * buck output, DC
 VIN vsource 0 {vdd}
-BLOAD vout 0 I={iload}*min(1, max(V(vout), 0)/0.7)
+* the load switches on from 60 ns, after the controller's release, in 100 ns
+BLOAD vout 0 I={iload}*min(1, max(0, (time-60n)/100n))*min(1, max(V(vout), 0)/0.7)
 
 * start near the operating point, controller released about 50 ns in
 .ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}

@@ -8,7 +8,8 @@ VIN vsource 0 PULSE({vdd-0.025} {vdd+0.025} 0 500n 500n 0 1u)
 
 * load in mA, falling at 5 us
 VSTEP istep 0 PWL(0 6 5u 6 5.1u 0.2)
-BLOAD vout 0 I=1e-3*V(istep)*min(1, max(V(vout), 0)/0.7)
+* the load switches on from 60 ns, after the controller's release, in 100 ns
+BLOAD vout 0 I=1e-3*V(istep)*min(1, max(0, (time-60n)/100n))*min(1, max(V(vout), 0)/0.7)
 
 * start near the operating point; the controller is released about 50 ns in
 .ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}

@@ -7,7 +7,8 @@ VIN vsource 0 {vdd}
 
 * load current in mA, stepped once the loop has settled
 VSTEP istep 0 PWL(0 1 1.5u 1 1.6u 5)
-BLOAD vout 0 I=1e-3*V(istep)*min(1, max(V(vout), 0)/0.7)
+* the load switches on from 60 ns, after the controller's release, in 100 ns
+BLOAD vout 0 I=1e-3*V(istep)*min(1, max(0, (time-60n)/100n))*min(1, max(V(vout), 0)/0.7)
 
 * start near the operating point, controller released about 50 ns in
 .ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}

@@ -4,7 +4,8 @@
 
 * buck output, DC
 VIN vsource 0 {vdd}
-BLOAD vout 0 I={iload}*min(1, max(V(vout), 0)/0.7)
+* the load switches on from 60 ns, after the controller's release, in 100 ns
+BLOAD vout 0 I={iload}*min(1, max(0, (time-60n)/100n))*min(1, max(V(vout), 0)/0.7)
 
 * start near the operating point, thresholds at final; the controller is
 * released about 40 ns in, and that reset takes about 0.1 V off the thresholds

@@ -3,7 +3,8 @@
 
 * buck output in PFM, 1 MHz triangle around vdd
 VIN vsource 0 PULSE({vdd-0.025} {vdd+0.025} 0 500n 500n 0 1u)
-BLOAD vout 0 I={iload}*min(1, max(V(vout), 0)/0.7)
+* the load switches on from 60 ns, after the controller's release, in 100 ns
+BLOAD vout 0 I={iload}*min(1, max(0, (time-60n)/100n))*min(1, max(V(vout), 0)/0.7)
 
 * start near the operating point; the POR delay capacitor is part charged, so
 * the controller is released inside the run, about 50 ns in

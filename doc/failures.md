@@ -140,3 +140,14 @@ it starts. At tt a run at reltol 1e-4 took the same decisions as the common
 setting up to 4 µs and then lost LOCK at 6.14 µs with 16.4 mV p-p, where the
 common setting held 7.8 mV: after LOCK the controller's decisions depend on
 sub-millivolt differences. Open (pending `ripple`).
+
+## LOCK too late for the ripple deck after the learning repair
+The repaired learning (F9) locks only after both half periods have been
+measured from confirmed turning points and each has repeated within an
+eighth, which takes two whole ripple periods after the first turning point,
+and burst mode waits for the start window. With the 160-clock start window
+and the thresholds starting from 0 V, LOCK rose at 7.50 µs in the 8 µs ripple
+deck at tt (`signoff sim ... ripple --corner tt`, schematic, one run), too
+late for the two measured periods after one more, so the row had no figure;
+the first cut had locked at 3.1-4.1 µs. On the model plant LOCK comes 4.7 µs
+after release at tt and 9.8 µs at ss (`make ctrl-bench`).
