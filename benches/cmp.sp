@@ -1,6 +1,7 @@
 * window_cmp: offset, resolve time and threshold kick of the upper half,
 * and the VIN current of both halves with their latches
 
+.include ../circuits/cmp_bias.sp
 .include ../circuits/cmp_strongarm.sp
 .include ../circuits/sr_latch.sp
 .include ../circuits/window_cmp.sp
@@ -38,7 +39,7 @@ RVO vo_mid vout 0.1
 RESR vout vcap 50m
 CVOUT vcap 0 4.7n
 
-XDUT vin 0 clk vout vref_h vref_l rst_n hi lo window_cmp
+XDUT vin 0 clk vout vref_h vref_l vref rst_n hi lo window_cmp
 
 * controller inputs and wire
 CHI hi 0 15f

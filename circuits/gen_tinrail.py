@@ -43,7 +43,7 @@ def main():
         "* reference, reset and window",
         "XLADDER VREF VIN VSS RST_N VREF_H VREF_L VPOR ref_ladder",
         "XPOR VIN VDIG VSS VPOR RST_N por",
-        "XCMP VIN VSS CLK VOUT VREF_H VREF_L RST_N HI LO window_cmp",
+        "XCMP VIN VSS CLK VOUT VREF_H VREF_L VREF RST_N HI LO window_cmp",
         "",
         "* switch array",
     ]

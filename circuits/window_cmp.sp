@@ -1,24 +1,19 @@
 * Window comparator
 
-.subckt window_cmp VIN VSS CLK VOUT VREF_H VREF_L RST_N HI LO
+.subckt window_cmp VIN VSS CLK VOUT VREF_H VREF_L VREF RST_N HI LO
 
-* upper threshold, HI from the side that the clear sets
-XCH VIN VSS CLK VOUT VREF_H outp_h outn_h cmp_strongarm
+* shared tail bias
+XBIAS VREF VSS vbn cmp_bias
+
+* Both halves take VOUT on INP and their threshold on INN, so that the
+* starved-tail default (INN above INP) reads "VOUT below" in each.
+
+* upper threshold: HI = VOUT above VREF_H
+XCH VIN VSS CLK VOUT VREF_H vbn outp_h outn_h cmp_strongarm
 XLH VIN VSS outp_h outn_h RST_N below_h HI sr_latch
 
-* lower threshold
-XCL VIN VSS CLK VREF_L VOUT outp_l outn_l cmp_strongarm
-XLL VIN VSS outn_l outp_l RST_N LO above_l sr_latch
-
-* kick-cancelling dummies on the thresholds
-* Each dummy holds the input device's channel charge while the comparator
-* resets and gives it back as evaluation starts, so the tap sees little net
-* charge. Driver strength sets the release rate to follow the tail.
-XMDHN clkd_h CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; release rate, tuned
-XMDHP clkd_h CLK VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; release rate, tuned
-XMDH clkd_h VREF_H clkd_h VSS sg13_lv_nmos w=10u l=1.5u ng=2 as=1.45p ad=1.45p ps=10.58u pd=10.58u   ; same gate as the input device
-XMDLN clkd_l CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; release rate, tuned
-XMDLP clkd_l CLK VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; release rate, tuned
-XMDL clkd_l VREF_L clkd_l VSS sg13_lv_nmos w=10u l=1.5u ng=2 as=1.45p ad=1.45p ps=10.58u pd=10.58u   ; same gate as the input device
+* lower threshold: LO = VOUT below VREF_L
+XCL VIN VSS CLK VOUT VREF_L vbn outp_l outn_l cmp_strongarm
+XLL VIN VSS outp_l outn_l RST_N LO above_l sr_latch
 
 .ends window_cmp
