@@ -14,13 +14,13 @@ XM2 dn INN src VSS sg13_lv_nmos w=32u l=2u ng=4 as=6.96p ad=4.64p ps=17.74u pd=1
 XRP VIN dp VSS rppd w=0.5u l=24u b=8   ; 440 squares, 114 kOhm: tau near 4 ns with 35 fF
 XRN VIN dn VSS rppd w=0.5u l=24u b=8
 * tail, three units of the bias diode: 5.6 uA at tt
-XMT src VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=2 as=1.74p ad=0.87p ps=8.16u pd=0.58u
+XMT src VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=2 as=1.74p ad=0.87p ps=7.16u pd=0.58u
 
 * starved-tail sense
 * With both inputs below the pair's threshold the tail pulls src near VSS,
-* this device turns on and pulls dn 50-130 mV below dp: the latch then
-* reads INN above INP. Once the pair carries the tail current, src sits
-* 0.3 V or more above VSS and the device is off by exp(-0.3 V/UT).
+* this device turns on and pulls dn 50-140 mV below dp: the latch then
+* reads INN above INP. Once the pair carries the tail current, src rises
+* (0.55 V at tt with 0.8 V inputs) and the device is off by exp(-0.55 V/UT).
 XMS dn VBN src VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * clock inverter, VDIG levels in
@@ -35,8 +35,9 @@ XM20 tail clkb VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u 
 * latch input pair on the preamplifier outputs
 * INP above INN leaves dn higher, so xp falls first and OUTN goes low.
 * 2 um2 per device: 3.9 mV pair sigma. Its gate charge in triode kicks dp and
-* dn by up to 300 mV, and XM2's Cgd passes that to the threshold, so the area
-* is no larger; W/L 8 for gm against the cross-coupled pair.
+* dn at each decision (300 mV with a 4 um2 pair), and XM2's Cgd passes that
+* to the threshold, so the area is no larger; W/L 8 for gm against the
+* cross-coupled pair.
 XM21 xp dn tail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XM22 xn dp tail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 

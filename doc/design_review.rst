@@ -63,14 +63,15 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - With 2 mV comparator offset the window spread puts about a quarter of
        parts over 12 mV.
      - blocks
-     - Input pair W x L of 15 um2 for 1 mV sigma; 6 mV window. The 30-seed
-       offset row is open.
+     - Preamplifier input pair of 64 um2 per device; 6 mV window. The
+       30-seed offset row is open: the latch adds about 1 mV behind a gain
+       of 7.
      - ``cmp`` offset; mismatch samples of ``regulation``.
    * - R7
      - Each decision kicks the taps by about 4.8 mV and moves both thresholds.
      - margin
-     - Kick-cancelling dummies. The first cut still kicks 0.7-1.5 mV (F2):
-       open.
+     - A continuous preamplifier in front of the latch; the dummies are
+       gone (F2).
      - ``cmp`` prints ``tap_kick_mv``.
    * - R8
      - A threshold-based POR moves 20-30% with VT and never releases at
@@ -97,12 +98,15 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - The window comparators draw 57-69 uA from VIN against 60 uA for the
        whole macro.
      - blocks (``iq``)
-     - Open: the comparators must come under 30 uA for both halves.
+     - A continuous preamplifier in front of a small StrongARM, so that the
+       input pair's channel charge no longer moves each clock: 29.0 uA for
+       both halves at tt, 1.1 V (``cmp``), 29.6 uA for the macro (``iq``).
      - ``iq`` at tt; ``cmp`` prints ``icmp_ua``.
    * - F2
      - Tap kick 0.7-1.5 mV against the 1 mV budget.
      - margin
-     - Open, together with F1.
+     - The preamplifier passes the latch's kick to the tap only through the
+       input device's Cgd: 0.33 mV (slow), 0.64 mV (tt), 0.99 mV (fast).
      - ``cmp`` prints ``tap_kick_mv``.
    * - F3
      - The top level costs about 1000 CPU-s per simulated us and stops with
@@ -163,15 +167,17 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
        no VIN strap, and the top-level netlist has no generator.
      - margin
      - 15 fF on HI, LO and RST_N, the 1 ohm / 1 pF VIN strap, and the
-       generators committed with ``make netlists``. The 1 ns resolve margin
-       is open (S5).
+       generators committed with ``make netlists``. The decision is ready
+       2.77 ns before the capture edge at slow (S5).
      - ``make netlists-check``; the top-level benches.
    * - S1
      - Near 0 V the NMOS-input comparators do not decide, and an unreset
        latch can start the loop high, overshooting by about 0.3 V.
      - blocks
-     - The latches are cleared by RST_N to HI = 1, LO = 0. Deciding from 0 V,
-       or a start that does not need it, is open.
+     - The latches are cleared by RST_N to HI = 1, LO = 0. Below the
+       preamplifier's wake level (0.25-0.30 V) a starved-tail sense makes
+       both halves read "VOUT below" (HI = 0, LO = 1); the start from a VIN
+       ramp with these comparators has not been rerun.
      - ``startup`` from a VIN ramp.
    * - S2
      - Locked at 6 mA, a fall to 0.2 mA leaves the segment sweeping and VOUT
@@ -197,6 +203,6 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - A comparator that takes the whole half clock leaves no time for the
        controller's logic.
      - margin
-     - Open: decision by about 4 ns, or HI and LO captured in a VIN-domain
-       flop with the extra clock in the loop budget.
+     - Decision 2.23 ns after CLK falls at slow, 0.95 V, -40 C, for 1 mV
+       of either polarity (``cmp_ready`` 2.77 ns).
      - ``cmp`` at slow.

@@ -72,12 +72,14 @@ The cause is not found yet. Open (pending `vout_mean`).
 The two window comparators draw most of the 68.2 µA that the macro takes from
 VIN at tt and 0.2 mA, against 60 µA for the whole macro. Each decision moves
 the input pair's channel charge (15 µm² of gate at about 0.4 V overdrive) and
-the kick-cancelling dummies are switched from VIN every clock. Open (pending
-`iq`, `cmp_iq`, `cmp_offset`, `cmp_kick`, `cmp_ready`).
+the kick-cancelling dummies are switched from VIN every clock. The second
+design below meets the current, kick and timing rows; its offset is still
+open (pending `cmp_offset`).
 
 The `cmp` bench prints the VIN current of both halves (`icmp_ua`) and the
-margin before the capture edge (`ready_margin_ns`); figures of the first cut
-are in `signoff/pending`. The 1 mV offset row needs more gate area than the
+margin before the capture edge (`ready_margin_ns`). The first cut drew
+67.2 µA for both halves at tt, 1.1 V, kicked the tap by 1.24 mV (tt) and
+2.96 mV (fast), and left 0.59 ns before the capture edge at slow. The 1 mV offset row needs more gate area than the
 first cut's 15 µm² per device: the kit's 3.9 mV·µm is per device, so a pair of
 15 µm² devices has a ΔVT sigma of 1.42 mV, and about 48 µm² per device is
 needed for 0.8 mV. A StrongARM whose input pair ends every evaluation in triode
@@ -103,6 +105,86 @@ integrated difference takes over only after about 1.5 ns, with a gain near 2
 at 2 ns, too late and too small for the 4 ns decision at slow with the
 stage-2 pair's offset. None of these variants was kept.
 
+
+### Continuous preamplifier in front of a small StrongARM
+The comparators now have a continuous NMOS preamplifier (64 µm² per input
+device, W 32 µm, L 2 µm, 5.6 µA tail, 114 kΩ rppd loads to VIN) in front of a
+small StrongARM, with one bias from VREF for both (`cmp_bias`: 480 kΩ into an
+NMOS diode, 1.9 µA from VREF at tt). The bias comes from VREF and not from
+VIN because a resistor from VIN gives (VIN − VGS)/R, which changes by about
+2.8× over 0.95-1.32 V, while the load drop then follows a resistor ratio. The
+input pair's channel charge no longer moves each clock, so the VIN current is
+the tails plus the latch's switching charge.
+
+Each step below was measured with the `cmp` bench (`signoff sim ... cmp
+--samples 0`) or with a plain ngspice deck of `window_cmp` with ideal
+thresholds at 0.8 V (offset from a 0.1 mV-per-clock ramp, mismatch seeds 1-5
+of the kit's mismatch libraries; the preamplifier's own part from a DC sweep
+with the clock stopped).
+
+| variant | result | why it was not kept |
+|---|---|---|
+| latch pair 4 µm² (W 4 µm, L 1 µm), cross-coupled W 1 µm, L 0.3 µm, latch tail W 2 µm, L 0.13 µm, loads 100 kΩ | `cmp` at tt, 1.1 V: 30.1 µA, kick 1.18 mV (1.50 mV at tt, 0.95 V); slow 22.9 µA, resolve 1.95 ns, kick 0.52 mV | the latch pair's gate charge in triode kicks dp and dn by 300 mV at each decision, and the 15 fF overlap Cgd of the INN device passes it to the tap |
+| latch pair 2 µm² (W 2 µm, L 1 µm) | offset of 10 halves (seeds 1-5): 1.74 mV rms, of which the latch 1.38 mV at the input (9.7 mV at its own input), the preamplifier 0.87 mV | the cross-coupled pair's mismatch dominates once the latch input pair is small; the preamplifier's gain is 7, not the 8-10 that was planned |
+| latch pair W 4 µm, L 0.5 µm, cross-coupled pairs L 0.5 µm, latch tail W 1 µm, L 0.5 µm, loads 128 kΩ | latch part 0.96 mV rms at the input (seeds 1-4) | kept with 114 kΩ loads, below |
+| as above, cross-coupled NMOS W 2 µm, latch tail L 1 µm | latch part 0.68 mV rms; `cmp` at tt 31.8 µA; at VIN 0.95 V (tt and fast) the decision after the step to the low side came a clock late (12.9 and 12.1 ns) | over the current budget, and the slower preamplifier (128 kΩ with more latch capacitance) has not settled 5 ns after the bench's 2 mV step |
+
+Kept: latch pair W 4 µm, L 0.5 µm, cross-coupled pairs W 1 µm, L 0.5 µm,
+latch tail W 1 µm, L 0.5 µm, loads 114 kΩ. `cmp` bench, schematic, one run
+each:
+
+| corner, VIN | icmp_ua | resolve_ns (below / above) | ready_margin_ns | tap_kick_mv | offset_mv, nominal |
+|---|---|---|---|---|---|
+| slow, 0.95 V | 22.2 | 2.23 / 1.80 | 2.77 | 0.33 | 0.27 |
+| tt, 1.1 V | 28.95 | 1.07 / 0.96 | 3.93 | 0.64 | 0.20 |
+| tt, 0.95 V | 26.2 | 1.74 / 1.54 | 3.26 | 0.81 | 0.67 |
+| fast, 1.32 V | 37.3 | 0.55 / 0.49 | 4.45 | 0.99 | 0.17 |
+| fast, 0.95 V | 28.1 | 1.23 / 1.08 | 3.77 | 0.98 | 0.80 |
+
+The preamplifier's time constant is about 4 ns (114 kΩ and an estimated
+35 fF per output), so a step of VOUT reaches the latch with about 70% of its
+final size after one 5 ns half clock. The bench's resolve figure includes
+this settling, because its input steps 5 ns before the sampling edge. In the
+loop it adds about one time constant (4 ns, under half a clock) of delay to
+a fast VOUT step.
+
+The offset misses its row. With the plain deck, seeds 1-5, the kept design
+gives 1.37 mV sigma over the 10 halves (1.26 mV over the 14 halves of seeds
+1-7). The preamplifier's pair gives 0.69 mV by the kit's coefficient
+(0.91 mV over those 10 halves), and the latch adds 0.96 mV at the input
+because the preamplifier's gain is only 7 (gm/I about 21/V times a 0.32 V
+drop, which VIN 0.95 V does not let grow). A larger latch lowers its
+part (0.68 mV) but costs current and settling, and a larger latch input pair
+costs kick. The row's own run (`signoff sim signoff/tinrail.toml cmp --corner
+tt --samples 30`, upper half through the ladder) gives 1.07 mV sigma
+(−2.21 to 1.85 mV) against 1 mV; over those 30 samples the current stays at
+28.6-29.7 µA, the kick at 0.62-0.67 mV and the resolve time at 0.99-1.10 ns.
+Open (pending `cmp_offset`).
+
+### Start-up dead zone
+Below the preamplifier's wake level its tail starves. A small NMOS (W 1 µm,
+L 2 µm) from dn to the pair's common source, biased like the tail, then
+conducts, because the tail pulls the common source to VSS. It pulls dn
+50-140 mV below dp, so the latch reads INN above INP. Both halves take VOUT on
+INP and their threshold on INN, so this default reads "VOUT below" in each:
+HI = 0 and LO = 1. Once the pair carries the tail current, the common source
+rises (0.55 V at tt with 0.8 V inputs) and the device's subthreshold current
+falls by exp(−0.55 V/UT), far below a picoampere by hand estimate; its offset
+at 0.8 V was not measured separately from the nominal offset above.
+
+HI and LO after three clocks, both thresholds at the common mode, VOUT at the
+common mode plus the difference (plain ngspice, one run each):
+
+| common mode | difference | tt, 1.1 V | slow, 0.95 V | fast, 1.32 V |
+|---|---|---|---|---|
+| 0.0 V | 0, +5, −5 mV | HI 0, LO 1 | HI 0, LO 1 | HI 0, LO 1 |
+| 0.2 V | 0, +5, −5 mV | HI 0, LO 1 | HI 0, LO 1 | HI 0, LO 1 |
+| 0.4 V | +5 mV | HI 1, LO 0 | HI 1, LO 0 | HI 1, LO 0 |
+| 0.4 V | −5 mV | HI 0, LO 1 | HI 0, LO 1 | HI 0, LO 1 |
+| 0.4 V | 0 | HI 1, LO 0 | HI 1, LO 0 | HI 1, LO 0 |
+
+The lowest common mode at which ±5 mV is decided correctly, in 50 mV steps:
+0.25 V at tt and fast, 0.30 V at slow.
 
 ## Undershoot at slow
 The 1 to 5 mA step dips VOUT by 119.8 mV at slow (40.8 mV at tt, 42.9 mV at
