@@ -14,8 +14,9 @@ Converters", IEEE Transactions on Power Electronics, 2020, section II).
 ```
  VREF 1.2 V --> ref_ladder --> VREF_H 0.803 V --+   CLK 100 MHz (VDIG levels)
  (bandgap)      (rppd, cmim)   VREF_L 0.797 V --+         |
-                soft start     POR tap --+      v         v
- VIN --+------------------------> por <--+   window_cmp (2 x cmp_strongarm + sr_latch)
+      |         soft start     POR tap --+      v         v
+      +--------------------------------------> window_cmp (cmp_bias, 2 x cmp_strongarm
+ VIN --+------------------------> por <--+      preamplified, + sr_latch)
        |               VDIG ---> (VIN vs VREF,  HI = VOUT > VREF_H, LO = VOUT < VREF_L
        |                          VDIG present)        |
        |                               | RST_N         v

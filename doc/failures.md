@@ -85,6 +85,16 @@ start cases). The soft-start discharge device was weakened to 8 µA at tt
 reset of the top-level benches that start near their operating point takes
 0.094 V off the thresholds (ladder bench, tt) instead of emptying them.
 
+With the preamplified comparators (next section) the same start overshoots
+again at 0.2 mA: settled 1.90 µs, 53.5 mV above final (10 mA: 1.34 µs,
+22.7 mV; `signoff sim ... startup --corner tt`, schematic). VOUT stays below
+the ramping target until 0.74 V while the count rises one unit per clock, so
+it meets the target with several milliamperes of surplus, and in the start
+window the count comes down one unit per clock. A start window with the
+normal hold-off was tried on the model plant and overshot 56-62 mV at tt.
+Open (pending `startup_overshoot`): the start needs a rate that follows the
+ramp, or a reload at the first crossing sized to the ramp's current.
+
 ## Upper comparator blind in one mismatch sample at VIN 1.0 V
 In mismatch sample 1 at VIN 1.0 V, 10 mA, HI never rose while VOUT_core sat
 29 mV above VREF_H (tt: VOUT 0.822 V; fast: 0.830 V), so the loop stayed there.
@@ -233,3 +243,17 @@ deck at tt (`signoff sim ... ripple --corner tt`, schematic, one run), too
 late for the two measured periods after one more, so the row had no figure;
 the first cut had locked at 3.1-4.1 µs. On the model plant LOCK comes 4.7 µs
 after release at tt and 9.8 µs at ss (`make ctrl-bench`).
+
+Attempts, each the 8 µs ripple deck at tt in a scratch copy (`signoff sim
+... ripple --corner tt`, schematic, first-cut comparators, thresholds starting
+at final so that the start window is cancelled), LOCK needing 5.0 µs or less:
+
+| attempt | LOCK |
+|---|---|
+| the repaired learning as kept | 6.50 µs |
+| half periods matched within a quarter instead of an eighth | 5.11 µs |
+| LOCK after three half periods (one repeated, the other plausible) | never in 8 µs |
+
+The second came closest, but on the model plant at ss it locked on a wrong
+half period (20 clocks) and burst mode then gave 19.6 mV against 7.9 mV, so
+it was not kept. Open (pending `ripple`).
