@@ -87,7 +87,9 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - 78 top-level runs take CI past its time limit.
      - flow
      - Three mismatch samples for the mean-VOUT row, benches no longer than
-       their figures need, faults aimed at short benches.
+       their figures need, faults aimed at short benches. The whole
+       ``signoff run`` still took 69 min on 8 cores in the CI run of
+       2026-12-23 (pending ``ci_time``).
      - ``make sim-cost``; ``.ci/run`` prints the wall and CPU time.
    * - R10
      - VIN up while VDIG is absent turns every unit on if 0 V means on.
@@ -142,7 +144,9 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - Burst mode gains nothing at tt, and at slow LOCK never rises and the
        ripple is 18.2 mV.
      - blocks
-     - Open.
+     - Open. After the learning repair (F9) LOCK rises too late for the 8 us
+       ripple deck at tt and slow (CI run of 2026-12-23); fast locked at
+       3.63 us with 8.78 mV p-p and lost LOCK at 4.12 us.
      - ``ripple`` at every corner, with ``burst`` 0 and 1.
    * - F7
      - The ripple deck's ``.control`` fails on a parameter and judges

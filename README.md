@@ -30,25 +30,38 @@ Converters", IEEE Transactions on Power Electronics, 2020, section II).
 
 ## Results
 
-From the last CI run (`.ci/run`, `signoff run signoff/tinrail.toml`), on the
-schematic: every block is transistors with estimated wire loads, the controller
-runs through d_cosim, and no layout is extracted yet. Corners: tt (1.1 V,
-25 C, VDIG 1.2 V), slow (ss, 0.95 V, -40 C, VDIG 1.08 V), fast (ff, 1.32 V,
--40 C, VDIG 1.32 V); each row's own VIN and load override the corner's.
+From the last CI run (`.ci/run` on a clean clone with an empty HOME,
+2026-12-23, `signoff run signoff/tinrail.toml`), on the schematic: every
+block is transistors with estimated wire loads, the controller runs through
+d_cosim, and no layout is extracted yet. Corners: tt (1.1 V, 25 C, VDIG
+1.2 V), slow (ss, 0.95 V, -40 C, VDIG 1.08 V), fast (ff, 1.32 V, -40 C, VDIG
+1.32 V); each row's own VIN, load and temperature override the corner's. The
+verdict of that run was SIGNOFF FAIL, because its pending list still named
+rows that it met (undershoot, the comparator offset); `signoff/pending` now
+holds exactly the rows that it did not meet.
 
-The table is filled from the last whole `signoff run`; until then it holds
-single `signoff sim` runs at one corner.
+| row | limit | figure (schematic, CI run of 2026-12-23) | verdict |
+|---|---|---|---|
+| ripple after lock, 2 mA, 50 mV at 1 MHz | <= 12 mV | fast 8.78 mV (LOCK at 3.63 us, lost at 4.12 us); no LOCK in 8 us at tt and slow, so no figure | open |
+| mean VOUT error, ripple condition (function, function_tt) | <= 25 mV | 0.64-0.97 mV at the three corners | met |
+| dropout, VIN 0.95 V, 10 mA, slow | >= 0.78 V | 0.7889 V (-40 C), 0.7909 V (125 C) | met |
+| undershoot, 1 to 5 mA | <= 80 mV | 42.8 (tt), 46.0 (slow), 37.0 mV (fast) | met |
+| mean VOUT, 0.2-10 mA, VIN 1.0-1.32 V, 3 mismatch samples | 0.775-0.825 V | 29 of 36 runs 0.786-0.804 V; 7 runs at 10 mA (mostly VIN 1.32 V) still moving, no figure | open |
+| start-up settling | <= 2 us | tt 1.90 / 1.34 us (0.2 / 10 mA), slow 1.37 us / not settled, fast 0.86 / 0.96 us | open at slow, 10 mA |
+| start-up overshoot | <= 40 mV | tt 53.5 / 22.7 mV, slow 20.3 / 23.0 mV, fast 7.4 / 8.1 mV | open at tt, 0.2 mA |
+| quiescent current, 0.2 mA, tt | <= 60 uA | 30.05 uA | met |
+| comparator resolve, slow, 0.95 V | <= 5 ns | 2.26 ns | met |
+| POR release, -40 and 125 C | 0.70-0.93 V | 0.860-0.883 V | met |
+| comparators' VIN current, both halves, tt (project) | <= 30 uA | 28.99 uA | met |
+| comparator offset, sigma of 30 seeds, tt (project) | <= 1 mV | 0.71 mV | met |
+| tap kick (project) | <= 1 mV | 0.64 (tt), 0.33 (slow), 0.99 mV (fast) | met |
+| decision ready before the capture edge, slow (project) | >= 1 ns | 2.74 ns | met |
+| overshoot after the load step (project) | <= 40 mV | 16.2 (tt), 17.5 (slow), 36.7 mV (fast) | met |
+| VOUT p-p from 1 us after the step (project) | <= 12 mV | 4.32 (tt), 2.36 (slow), 0.43 mV (fast) | met |
 
-| row | limit | figure | corner | run |
-|---|---|---|---|---|
-| ripple after lock | <= 12 mV | 9.6 mV (tt), 8.2 mV (fast); no lock at slow | tt, fast, slow | `signoff sim ... ripple`, schematic |
-| mean VOUT error, ripple condition | <= 25 mV | 1.3 mV (tt) | tt | same |
-| quiescent current, 0.2 mA | <= 60 uA | 68.1 uA | tt | `signoff sim ... iq`, schematic |
-| undershoot, 1 to 5 mA | <= 80 mV | 95.0 mV | tt | `signoff sim ... loadstep`, schematic |
-| start-up settling, 10 mA | <= 2 us | 0.79 us | tt | `signoff sim ... startup`, schematic |
-| start-up overshoot, 10 mA | <= 40 mV | 3.4 mV | tt | same |
-
-Open rows and parts are listed in `signoff/pending`, which CI prints.
+The real-number model, the controller's logic bench, reset test and flow are
+not built yet; their rows stand in `signoff/pending`, which CI prints with the
+parts not built.
 
 ## Ports
 
@@ -86,7 +99,9 @@ with one verdict line, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
 
 The test command is `make check`. It checks the generated netlists, lints the
-RTL, runs the controller bench at three plants and the measurement tests, then
+RTL, runs the controller bench at three plants, the planted controller bugs
+(each a patch applied to a copy, whose named check must fail) and the
+measurement tests, then
 runs `signoff run` on every configuration in `signoff/`, printing its wall and
 CPU time, and prints `signoff/pending`. `.ci/run` installs the Debian packages
 that it uses, builds from source and calls `make check`.
@@ -95,10 +110,13 @@ that it uses, builds from source and calls `make check`.
 |---|---|
 | `make rtl` | builds the controller as a d_cosim library with `ngspice vlnggen` |
 | `make netlists` | regenerates `circuits/sw_array.sp` and `circuits/tinrail.sp` |
-| `make ctrl-bench` | controller against the behavioural plant at ss, tt and ff unit currents |
+| `make ctrl-bench` | controller against the behavioural plant at ss, tt and ff unit currents; cases that fail and stay in are listed in `tests/cases/ctrl_known_misses.txt` |
+| `make ctrl-bugs` | each deliberate test bug in `tests/cases/ctrl_bugs/` applied to a copy of the controller: its named check must fail |
 | `make test-measure` | tests of `benches/measure.py` and `benches/sim_cost.py` |
 | `make sim` | the ripple deck at tt, and `doc/ripple_tt.png` of VOUT and LOCK |
 | `make sim-cost` | CPU-s per simulated us of the ripple condition at tt |
+| `make ripple-nlsc` | the ripple deck with BURST_EN = 0 at every corner (outside CI), beside CI's burst-mode figures |
+| `make fall-tt` | the locked 6 to 0.2 mA load fall at tt on transistors (outside CI) |
 
 To simulate one bench at one corner while designing:
 `signoff sim signoff/tinrail.toml ripple --corner tt`.
