@@ -98,7 +98,19 @@ ramp, or a reload at the first crossing sized to the ramp's current.
 ## Upper comparator blind in one mismatch sample at VIN 1.0 V
 In mismatch sample 1 at VIN 1.0 V, 10 mA, HI never rose while VOUT_core sat
 29 mV above VREF_H (tt: VOUT 0.822 V; fast: 0.830 V), so the loop stayed there.
-The cause is not found yet. Open (pending `vout_mean`).
+The first cut's comparator offset was the likely cause: its latch devices
+(W 1 µm, L 0.13 µm) carry about 11 mV of VT sigma each, and the means of the
+36 runs spread over 0.768-0.850 V. With the preamplified comparators (0.71 mV
+sigma over 30 seeds, CI run of 2026-12-23) every mean that the same run printed
+lies within 0.786-0.804 V. Fixed; the remaining `vout_mean` item is below.
+
+## Mean VOUT has no figure at 10 mA and VIN 1.32 V
+In the CI run of 2026-12-23, 7 of the 36 regulation runs printed no mean,
+because VOUT still moved by 5.7-10.7 mV between the halves of the last 350 ns:
+all three samples at slow, and sample 2 at tt and fast, at 10 mA and VIN
+1.32 V, and two more fast runs. There the units carry the most current per
+step and the loop limit-cycles at 14-16 mV p-p with a period near the mean's
+window. Open (pending `vout_mean`).
 
 ## Comparators over the quiescent-current budget
 The two window comparators draw most of the 68.2 µA that the macro takes from
@@ -219,9 +231,11 @@ The lowest common mode at which ±5 mV is decided correctly, in 50 mV steps:
 0.25 V at tt and fast, 0.30 V at slow.
 
 ## Undershoot at slow
-The 1 to 5 mA step dips VOUT by 119.8 mV at slow (40.8 mV at tt, 42.9 mV at
-fast), with the lowest point 275 ns after the step against 66 ns at tt and
-fast. Open (pending `undershoot`).
+The 1 to 5 mA step dipped VOUT by 119.8 mV at slow with the first cut (40.8 mV
+at tt, 42.9 mV at fast), with the lowest point 275 ns after the step. With the
+repaired controller, the preamplified comparators and the load switched on
+after the release, the CI run of 2026-12-23 gave 42.8 (tt), 46.0 (slow) and
+37.0 mV (fast), and 16.2-36.7 mV of overshoot after the dip. Fixed.
 
 ## Burst mode does not lock at slow
 At slow (VIN 1.1 V ripple condition) LOCK never rose in the ripple run, so
