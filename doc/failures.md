@@ -95,6 +95,12 @@ normal hold-off was tried on the model plant and overshot 56-62 mV at tt.
 Open (pending `startup_overshoot`): the start needs a rate that follows the
 ramp, or a reload at the first crossing sized to the ramp's current.
 
+In the CI run of 2026-12-23 the start at slow and 10 mA did not settle within
+10 mV before the last 0.3 µs of the 2.8 µs run (overshoot 23.0 mV): at slow the
+soft-start target itself reaches 10 mV of final only 1.67 µs after release
+(ladder bench, wcs passives), and the 160-clock start window ends before it.
+Open (pending `startup_time`).
+
 ## Upper comparator blind in one mismatch sample at VIN 1.0 V
 In mismatch sample 1 at VIN 1.0 V, 10 mA, HI never rose while VOUT_core sat
 29 mV above VREF_H (tt: VOUT 0.822 V; fast: 0.830 V), so the loop stayed there.
