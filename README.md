@@ -123,7 +123,13 @@ To simulate one bench at one corner while designing:
 
 ## Simulation cost
 
-The 8 us ripple run cost 2221 CPU-s at tt (278 CPU-s per simulated us, 211
-accepted time points per clock, 27% rejected, 3.2 Newton iterations each),
-with gear integration, reltol 1e-3, KLU and chgtol 5e-16 (schematic,
-`signoff sim`, five runs sharing the machine).
+`make sim-cost` (the ripple condition at tt over 3 µs, schematic, with the
+preamplified comparators, 2026-12-23, five simulations sharing the machine):
+265.3 CPU-s per simulated µs, 187.6 accepted time points per clock, 25.6% of
+time points rejected, 3.16 Newton iterations each, from ngspice's own
+accounting, with gear integration, reltol 1e-3, KLU and chgtol 5e-16.
+
+The whole `signoff run` in the CI run of 2026-12-23 took 4144 s of wall time
+and 32508 CPU-s (user) on 8 cores, and the whole of `.ci/run` 4204 s and
+32566 CPU-s: over the hour that the project allows the sign-off (pending
+`ci_time`). Every top-level run at every corner reached its end.
