@@ -138,6 +138,9 @@ def ripple(waves):
     t_lock = time[0] if lock[0] >= level else crossing(time, lock, level, rising=True)
     if t_lock is None:
         notes.append("LOCK never rose, so there is no ripple figure")
+        # For a run with burst mode off, or one that never locked: p-p over the last two periods
+        end = time[-1]
+        figures["vout_pp_unlocked_mv"] = peak_to_peak(time, vout, end - 2 * RIPPLE_PERIOD, end) * 1e3
     elif t_lock + RIPPLE_PERIOD + 2 * RIPPLE_PERIOD > time[-1]:
         notes.append(f"LOCK rose at {t_lock * 1e6:.3f} us, too late for two ripple periods after one more")
         figures["lock_us"] = t_lock * 1e6

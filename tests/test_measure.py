@@ -147,6 +147,14 @@ class Ripple(unittest.TestCase):
         self.assertNotIn("vout_pp_mv", figures)
         self.assertIn("LOCK never rose", text)
         self.assertIn("vout_err_mv", figures)
+        # The unlocked p-p over the last two periods, a figure that no row judges
+        self.assertAlmostEqual(figures["vout_pp_unlocked_mv"], 10.0, delta=0.05)
+
+    def test_a_locked_run_prints_no_unlocked_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            _, figures, _ = run("ripple", self.waves(folder, 1.0e-6, 0.004))
+        self.assertNotIn("vout_pp_unlocked_mv", figures)
+        self.assertAlmostEqual(figures["vout_pp_mv"], 4.0, delta=0.05)
 
     def test_late_lock_gives_no_ripple_figure(self):
         with tempfile.TemporaryDirectory() as folder:

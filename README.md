@@ -63,6 +63,22 @@ The real-number model, the controller's logic bench, reset test and flow are
 not built yet; their rows stand in `signoff/pending`, which CI prints with the
 parts not built.
 
+### What NLSC buys
+
+Ripple condition, 8 µs runs, schematic, 2026-12-23; VOUT p-p over the last
+2 µs. Burst mode on: the CI run. Burst mode off: `make ripple-nlsc`.
+
+| corner | burst mode on | burst mode off |
+|---|---|---|
+| tt | 21.4 mV (LOCK never rose) | 21.4 mV |
+| slow | 28.2 mV (LOCK never rose) | 28.2 mV |
+| fast | 8.78 mV after LOCK (3.63 µs; lost at 4.12 µs) | 8.28 mV |
+
+With the present controller and comparators NLSC buys nothing, and the ripple
+without it has grown from the first cut's 7.55 mV at tt (doc/failures.md).
+The locked 6 to 0.2 mA load fall at tt (`make fall-tt`, same day) did not run:
+LOCK never rose at 6 mA before the fall.
+
 ## Ports
 
 | port | direction | level | function |

@@ -277,3 +277,15 @@ at final so that the start window is cancelled), LOCK needing 5.0 µs or less:
 The second came closest, but on the model plant at ss it locked on a wrong
 half period (20 clocks) and burst mode then gave 19.6 mV against 7.9 mV, so
 it was not kept. Open (pending `ripple`).
+
+## Ripple grew with the preamplified comparators
+With the first cut's comparators the ripple condition at tt gave 7.4-8.3 mV
+p-p after LOCK and 7.55 mV with burst mode off. With the preamplified
+comparators (CI run of 2026-12-23 and `make ripple-nlsc` the same day, 8 µs
+runs, schematic), VOUT p-p over the last 2 µs is 21.4 mV at tt and 28.2 mV at
+slow, with burst mode on (never locked) and off alike; fast gives 8.28 mV off
+and 8.78 mV on (locked at 3.63 µs, lost at 4.12 µs). The likely cause is the
+preamplifier's settling (about 4 ns, a hand estimate), which adds most of a
+clock to the loop delay that the hold-off of 3 and the kick were chosen for.
+Not yet tried. Open (pending `ripple`).
+
