@@ -66,7 +66,9 @@ parts not built.
 ### What NLSC buys
 
 Ripple condition, 8 µs runs, schematic, 2026-12-23; VOUT p-p over the last
-2 µs. Burst mode on: the CI run. Burst mode off: `make ripple-nlsc`.
+2 µs. Burst mode on: the CI run's waveforms (where LOCK never rose, the p-p
+that `benches/measure.py` now prints as `vout_pp_unlocked_mv`, read from that
+run's waves). Burst mode off: `make ripple-nlsc`.
 
 | corner | burst mode on | burst mode off |
 |---|---|---|
