@@ -146,7 +146,9 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - blocks
      - Open. After the learning repair (F9) LOCK rises too late for the 8 us
        ripple deck at tt and slow (CI run of 2026-12-23); fast locked at
-       3.63 us with 8.78 mV p-p and lost LOCK at 4.12 us.
+       3.63 us with 8.78 mV p-p and lost LOCK at 4.12 us. With the
+       preamplified comparators the ripple is 21.4 mV (tt) and 28.2 mV
+       (slow) with burst mode on and off alike (``make ripple-nlsc``).
      - ``ripple`` at every corner, with ``burst`` 0 and 1.
    * - F7
      - The ripple deck's ``.control`` fails on a parameter and judges
