@@ -209,7 +209,11 @@ costs kick. The row's own run (`signoff sim signoff/tinrail.toml cmp --corner
 tt --samples 30`, upper half through the ladder) gives 1.07 mV sigma
 (−2.21 to 1.85 mV) against 1 mV; over those 30 samples the current stays at
 28.6-29.7 µA, the kick at 0.62-0.67 mV and the resolve time at 0.99-1.10 ns.
-Open (pending `cmp_offset`).
+That run was made before a last edit of the file (comments and the tail's
+source perimeter). The whole `signoff run` of the CI run of 2026-12-23, on the
+committed file, gives 0.71 mV sigma over its 30 samples, and the row is met
+there. The two runs were not compared sample by sample, so why they differ
+is not known.
 
 ### Start-up dead zone
 Below the preamplifier's wake level its tail starves. A small NMOS (W 1 µm,
