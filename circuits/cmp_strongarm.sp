@@ -12,7 +12,7 @@
 XM1 dp INP src VSS sg13_lv_nmos w=32u l=2u ng=4 as=6.96p ad=4.64p ps=17.74u pd=1.16u
 XM2 dn INN src VSS sg13_lv_nmos w=32u l=2u ng=4 as=6.96p ad=4.64p ps=17.74u pd=1.16u
 XRP VIN dp VSS rppd w=0.5u l=24u b=8   ; 440 squares, 114 kOhm: tau near 4 ns with 35 fF
-XRN VIN dn VSS rppd w=0.5u l=24u b=8
+XRN VIN dn VSS rppd w=0.5u l=24u b=8   ; matches XRP
 * tail, three units of the bias diode: 5.6 uA at tt
 XMT src VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=2 as=1.74p ad=0.87p ps=7.16u pd=0.58u
 
@@ -24,8 +24,8 @@ XMT src VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=2 as=1.74p ad=0.87p ps=7.16u pd=0.
 XMS dn VBN src VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * clock inverter, VDIG levels in
-XMCN clkb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMCP clkb CLK VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMCN clkb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; minimum inverter: drives the latch tail and four reset gates in about 0.1 ns
+XMCP clkb CLK VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; twice the NMOS for equal edges; VDIG up to 1.32 V above VIN 0.95 V keeps it off while CLK is high
 
 * latch tail, on while CLK is low
 * L 0.5 um limits the current, so the input pair integrates longer before the
@@ -48,12 +48,14 @@ XM5 on op VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.
 XM6 op on VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * reset, while CLK is high
-XM7 op clkb VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM8 on clkb VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM9 xp clkb VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM10 xn clkb VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM7 op clkb VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; small: precharges a few fF within the 5 ns reset half, little load on the latch
+XM8 on clkb VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; matches XM7
+XM9 xp clkb VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; precharges the input pair's drain, so no decision is left from the last clock
+XM10 xn clkb VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; matches XM9
 
 * output buffers, equal loads on both latch nodes
+* First inverters at minimum size, so the latch nodes carry a small, equal load;
+* second inverters sized to drive the SR latch's gates and wire in about 0.1 ns.
 XM11 opb op VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XM12 opb op VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XM13 onb on VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
