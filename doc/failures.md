@@ -293,3 +293,25 @@ preamplifier's settling (about 4 ns, a hand estimate), which adds most of a
 clock to the loop delay that the hold-off of 3 and the kick were chosen for.
 Not yet tried. Open (pending `ripple`).
 
+
+## Slew-rate detector could not tell a ramp from the ripple
+The first cut dropped the step at the last clock of each 8-clock interval and
+tested |SR| > 4, while hold-off 3 lets at most 4 integral steps fit, so the
+flag never rose and burst mode was entered after any 32 quiet clocks. Counting
+every clock was not enough: on the model plant the integral loop makes at most
+two net steps in 8 clocks before coarse mode takes over, under a load ramp and
+under the 1 MHz ripple alike. Fix: every clock counts, coarse steps count until
+the flag has risen for that transient, and K = 2. The flag now rises on the
+load ramp at every plant (`make ctrl-bench`, `*_sr_ramp`; a planted bug that
+counts integral steps only fails it), but it also rises under the ripple at
+some plants (listed misses `*_ripple_no_flag`). Open in part.
+
+## Locked segment drifts off the ripple
+Once the segment cancels the ripple, the integral count no longer shows the
+ripple's turning points. The repair re-times the segment at every confirmed
+turning point of the whole count (integral plus segment) and empties it when
+the integral count spans 3 or more in one half period. On the model plant the
+0.933 MHz, 1 to 0.96 MHz and ripple-stop cases still miss at every plant: at tt
+the 0.933 MHz case learns 110 clocks against 107.2 and the segment tops land up
+to 38 clocks from VIN's minimum (`make ctrl-bench`, listed misses). Open
+(pending `nlsc_resync`).
