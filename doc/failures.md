@@ -312,6 +312,7 @@ ripple's turning points. The repair re-times the segment at every confirmed
 turning point of the whole count (integral plus segment) and empties it when
 the integral count spans 3 or more in one half period. On the model plant the
 0.933 MHz, 1 to 0.96 MHz and ripple-stop cases still miss at every plant: at tt
-the 0.933 MHz case learns 110 clocks against 107.2 and the segment tops land up
-to 38 clocks from VIN's minimum (`make ctrl-bench`, listed misses). Open
+the 0.933 MHz case learns 101 clocks against 107.2 and a segment top lands
+43.9 clocks from VIN's minimum, and the other two never lock before their
+change, so they test nothing (`make ctrl-bench` as committed, listed misses). Open
 (pending `nlsc_resync`).
