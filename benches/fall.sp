@@ -4,7 +4,7 @@
 .include board.sp
 
 * buck output in PFM, 1 MHz triangle around vdd
-VIN vsource 0 PULSE({vdd-0.025} {vdd+0.025} 0 500n 500n 0 1u)
+VIN vsource 0 PWL(0 {vdd-0.025} 500n {vdd+0.025} 1u {vdd-0.025}) r=0
 
 * load in mA, falling at 5 us
 VSTEP istep 0 PWL(0 6 5u 6 5.1u 0.2)

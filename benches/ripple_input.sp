@@ -2,7 +2,9 @@
 * Shared by the ripple and sim_cost decks.
 
 * buck output in PFM, 1 MHz triangle around vdd
-VIN vsource 0 PULSE({vdd-0.025} {vdd+0.025} 0 500n 500n 0 1u)
+* A PULSE source with a zero pulse width is no triangle: ngspice reads PW = 0 as
+* "not given" and holds the top until the period ends, then drops 50 mV at once.
+VIN vsource 0 PWL(0 {vdd-0.025} 500n {vdd+0.025} 1u {vdd-0.025}) r=0
 * the load switches on from 60 ns, after the controller's release, in 100 ns
 BLOAD vout 0 I={iload}*min(1, max(0, (time-60n)/100n))*min(1, max(V(vout), 0)/0.7)
 
