@@ -7,8 +7,9 @@ VIN vsource 0 {vdd}
 * the load switches on from 60 ns, after the controller's release, in 100 ns
 BLOAD vout 0 I={iload}*min(1, max(0, (time-60n)/100n))*min(1, max(V(vout), 0)/0.7)
 
-* start near the operating point, controller released about 50 ns in
-.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}
+* start near the operating point, controller released 7-21 ns in (POR and
+* ladder alone at the three corners); the thresholds lose 20-40 mV in that reset
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.48*vdd}
 
 * Near dropout at slow the comparators regenerate slowly, and with a looser
 * charge tolerance Newton diverges there (doc/failures.md).

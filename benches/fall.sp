@@ -11,8 +11,8 @@ VSTEP istep 0 PWL(0 6 5u 6 5.1u 0.2)
 * the load switches on from 60 ns, after the controller's release, in 100 ns
 BLOAD vout 0 I=1e-3*V(istep)*min(1, max(0, (time-60n)/100n))*min(1, max(V(vout), 0)/0.7)
 
-* start near the operating point; the controller is released about 50 ns in
-.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}
+* start near the operating point; the controller is released 7-21 ns in
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.48*vdd}
 
 .save v(vout) v(lock) v(vdig) v(istep)
 .tran 1n 7.4u

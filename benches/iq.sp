@@ -9,8 +9,9 @@ VIN vsource 0 {vdd}
 VSENSE vout vload 0
 BLOAD vload 0 I={iload}*min(1, max(V(vload), 0)/0.7)
 
-* start near the operating point, controller released about 50 ns in
-.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}
+* start near the operating point, controller released 7-21 ns in (POR and
+* ladder alone at the three corners); the thresholds lose 20-40 mV in that reset
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.48*vdd}
 
 .save v(vout) v(vesr) v(vout_core) i(vin) i(vsense)
 .tran 1n 1.8u

@@ -8,8 +8,9 @@ VIN vsource 0 {vdd}
 BLOAD vout 0 I={iload}*min(1, max(0, (time-60n)/100n))*min(1, max(V(vout), 0)/0.7)
 
 * start near the operating point, thresholds at final; the controller is
-* released about 40 ns in, and that reset takes about 0.1 V off the thresholds
-.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}
+* released 7-21 ns in over corners and VIN (POR and ladder alone at the three
+* corners), and that reset takes 20-40 mV off the thresholds
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.48*vdd}
 
 .save v(vout)
 .tran 1n 1.3u

@@ -9,5 +9,6 @@ VIN vsource 0 PWL(0 {vdd-0.025} 500n {vdd+0.025} 1u {vdd-0.025}) r=0
 BLOAD vout 0 I={iload}*min(1, max(0, (time-60n)/100n))*min(1, max(V(vout), 0)/0.7)
 
 * start near the operating point; the POR delay capacitor is part charged, so
-* the controller is released inside the run, about 50 ns in
-.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.45*vdd}
+* the controller is released inside the run, 7-21 ns in over corners and VIN; the
+* hold capacitors of the thresholds lose 20-40 mV in that reset
+.ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.48*vdd}

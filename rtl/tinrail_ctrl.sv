@@ -15,6 +15,7 @@ module tinrail_ctrl #(
   parameter int RESIDUAL    = 3,     // integral count span in one locked half period that empties the segment
   parameter int START       = 160,   // clocks after release without coarse steps or burst mode: the
                                      // soft-start target is within 10 mV of final 1.25 us after release at tt
+  parameter int START_STEP  = 2,     // integral step in the start window once a run has lasted RUN_COARSE clocks
   parameter int HALF_MIN    = 20,    // plausible half period of the input ripple, clocks
   parameter int HALF_MAX    = 1000
 ) (
@@ -83,6 +84,8 @@ module tinrail_ctrl #(
   logic [1:0]        turns, turns_d, matched, matched_d;
   logic              starting, starting_d, flagged, flagged_d, start_long, start_long_d, start_run, start_cancel;
   logic [7:0]        start_count, start_count_d;
+  logic [3:0]        start_rate, start_rate_d;
+  logic [2:0]        start_tick, start_tick_d;
 
   // Decisions
   // HI and LO are registered alone, so that the comparator keeps its whole half clock.
@@ -180,6 +183,15 @@ module tinrail_ctrl #(
     start_run = starting && !in_window && side_d == side && run == RUN_LAST;
     if (start_run) q_trip_d = q_n;
     start_long_d = start_run ? 1'b1 : (side_d != side) ? 1'b0 : start_long;
+    // In the start window a run's step doubles every RUN_COARSE clocks, up to COARSE_STEP, so
+    // that the count catches a target that ramps away or a load that took VOUT down in reset
+    start_tick_d = (in_window || side_d != side || start_tick == 3'(RUN_COARSE - 1)) ? 3'd0 : start_tick + 1;
+    if (in_window || side_d != side)
+      start_rate_d = 4'd1;
+    else if (start_tick == 3'(RUN_COARSE - 1) && start_rate < 4'(START_STEP))
+      start_rate_d = start_rate << 1;
+    else
+      start_rate_d = start_rate;
     coarse_up_d = go_coarse ? below : coarse_up;
     calm_d    = (coarse || go_coarse) ? 6'd0 : (calm == 6'd63) ? calm : calm + 1;
 
@@ -193,9 +205,9 @@ module tinrail_ctrl #(
       // Coarse steps end past the balance by about as much as they started short of it.
       q_value = ($signed({4'b0000, q_trip}) + q_value + ONE) >>> 1;
     if (step_up)
-      q_value = q_value + ONE;
+      q_value = q_value + (starting ? $signed({{(QW+0){1'b0}}, start_rate}) : ONE);
     else if (step_down)
-      q_value = q_value - ONE;
+      q_value = q_value - (starting ? $signed({{(QW+0){1'b0}}, start_rate}) : ONE);
     else if ((coarse_d || go_coarse) && below)
       q_value = q_value + $signed({{QW{1'b0}}, coarse_size_d});
     else if ((coarse_d || go_coarse) && above)
@@ -472,6 +484,8 @@ module tinrail_ctrl #(
       starting  <= 1'b1;
       flagged   <= 1'b0;
       start_long <= 1'b0;
+      start_rate <= 4'd1;
+      start_tick <= 3'd0;
       start_count <= 8'(START);
       sw        <= '0;
       lock      <= 1'b0;
@@ -518,6 +532,8 @@ module tinrail_ctrl #(
       starting  <= starting_d;
       flagged   <= flagged_d;
       start_long <= start_long_d;
+      start_rate <= start_rate_d;
+      start_tick <= start_tick_d;
       start_count <= start_count_d;
       for (int i = 0; i < UNITS; i++)
         sw[i] <= (i < int'(q_out));

@@ -16,8 +16,8 @@ module ctrl_tb;
 
   // Soft-start target: close to linear over t_ramp_ns from RST_N release, with an exponential tail
   bit  ramp_on = 1'b0;
-  real t_release = 0.0, t_ramp_ns = 1000.0, tail_ns = 50.0;
-  real target = 1.0, ramp_lin;
+  real t_release = 0.0, t_ramp_ns = 1000.0;
+  real target = 1.0, ramp_lin, target_start = 0.2;
   real v_high, v_low;
   bit  hi_clear = 1'b0, lo_clear = 1'b1;   // the latches clear to "VOUT below"
 
@@ -64,6 +64,14 @@ module ctrl_tb;
     end
   end
 
+  function automatic real sat(input real vsd);
+    real x;
+    x = vsd / 0.55;
+    if (x > 10.0) x = 10.0;
+    if (x < -10.0) x = -10.0;
+    return (($exp(x) - $exp(-x)) / ($exp(x) + $exp(-x))) / 0.4972;
+  endfunction
+
   function automatic real triangle(input real t);
     real x;
     x = t * ripple_hz + ripple_phase;
@@ -96,15 +104,22 @@ module ctrl_tb;
       iload = iload_from + (iload_to - iload_from) * frac;
     end
     if (ramp_on) begin
-      ramp_lin = rst_n ? ($realtime - t_release) / t_ramp_ns : 0.0;
-      if (ramp_lin > 1.0) ramp_lin = 1.0;
-      target = rst_n ? target + (ramp_lin - target) * 0.25 / tail_ns : 0.0;
+      // The ladder's hold capacitors charge at a near-constant rate up to about 0.71 of
+      // final, then settle exponentially (ladder bench); they are not empty at release.
+      if (!rst_n) target = target_start;
+      else begin
+        ramp_lin = 0.25 / t_ramp_ns;
+        if ((1.0 - target) * 0.25 / (0.29 * t_ramp_ns) < ramp_lin) ramp_lin = (1.0 - target) * 0.25 / (0.29 * t_ramp_ns);
+        target = target + ramp_lin;
+      end
     end else begin
       target = 1.0;
     end
     v_high = 0.803 * target;
     v_low = 0.797 * target;
-    i_array = (n_fine * g_fine + n_coarse * g_coarse) * (vin - vout);
+    // Triode near the operating point, saturating at large VSD (tt array bench: a fine
+    // unit carries twice its 0.3 V current at 1 V)
+    i_array = (n_fine * g_fine + n_coarse * g_coarse) * 0.3 * sat(vin - vout);
     if (i_array < 0.0) i_array = 0.0;
     i_net = i_array - iload;
     vc = vc + i_net * dt / c_out;
