@@ -154,7 +154,7 @@ module tinrail_ctrl #(
       if (side != SIDE_LO) begin
         step_up    = 1'b1;
         end_coarse = coarse;
-      end else if (!coarse && run >= RUN_LAST && !starting) begin
+      end else if (!coarse && run >= RUN_LAST && !starting && q_n != QW'(UNITS)) begin
         go_coarse = 1'b1;
       end else if (!coarse && (holdoff == 0 || starting)) begin
         step_up = 1'b1;
@@ -163,7 +163,8 @@ module tinrail_ctrl #(
       if (side != SIDE_HI) begin
         step_down  = 1'b1;
         end_coarse = coarse;
-      end else if (!coarse && run >= RUN_LAST && !starting) begin
+      end else if (!coarse && run >= RUN_LAST && !starting && q_n != '0) begin
+        // no coarse run at an end of the count: it would move nothing, yet halve the next one
         go_coarse = 1'b1;
       end else if (!coarse && (holdoff == 0 || starting)) begin
         step_down = 1'b1;
