@@ -133,10 +133,13 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - From count 0 with the thresholds final, the coarse run carries VOUT to
        0.996 V.
      - blocks
-     - Benches start with the POR releasing inside the run and the latches
-       cleared. A coarse run, or a long same-side run in the start window,
-       ends with the count reloaded midway between its trip and present
-       values; a planted bug without the reload fails the recovery case.
+     - Benches start with the POR releasing inside the run (7-21 ns in) and
+       the latches cleared. A coarse run, or a long same-side run in the
+       start window, ends with the count reloaded midway between its trip
+       and present values; a planted bug without the reload fails the
+       recovery case at 2 mA. At 10 mA, with the load on during a 40 ns
+       reset, the start window's law runs and VOUT comes back 46-59 mV high
+       on the model plant (listed miss).
      - Controller bench, recovery from count 0 at 2 and 10 mA (at most
        40 mV); ``loadstep`` prints ``overshoot_mv`` and ``settled_pp_mv``
        (project rows ``loadstep_overshoot``, ``loadstep_settled``).
@@ -182,11 +185,13 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
        decide near 0 V.
      - blocks
      - A 20 kOhm resistor behind each soft-start switch (VREF_L at 0.79 V
-       1.25 us after release at tt), the latches cleared to "VOUT below" so
-       that the loop lifts VOUT to where the comparators wake, and a
-       160-clock start window without coarse runs or burst mode.
-     - ``startup`` at both loads (tt: settled 1.08 and 1.28 us, overshoot
-       4.4 and 4.0 mV, schematic, ``signoff sim``); controller-bench start
+       1.25 us after release at tt), the latches cleared to "VOUT below", and
+       a 160-clock start window without coarse runs or burst mode, in which
+       a run's step grows from one unit a clock to two after six clocks on
+       one side, so that VOUT catches a target that starts at 0.16 V while
+       VOUT is at 0 V.
+     - ``startup`` at both loads (tt: settled 0.89 and 1.42 us, overshoot
+       9.9 and 9.8 mV, schematic, ``signoff sim``); controller-bench start
        cases from VOUT = 0 V at three ramp lengths, and with a clear that
        failed.
    * - F11
@@ -205,9 +210,9 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
        rather than the case's suggestion, and below the preamplifier's wake
        level (0.25-0.30 V) a starved-tail sense makes both halves read "VOUT
        below" too. With no coarse run in the start window the count rises one
-       unit per clock; once VOUT is above the wake level both comparators see
-       VOUT as their higher input and decide "above", so VOUT waits there for
-       the target. Fixed.
+       unit per clock, two once a run has lasted six clocks, and VOUT follows
+       the ramping target: 9.9 mV overshoot at tt, 0.2 mA (``startup``,
+       schematic). Fixed.
      - ``startup`` from a VIN ramp.
    * - S2
      - Locked at 6 mA, a fall to 0.2 mA leaves the segment sweeping and VOUT
@@ -215,7 +220,9 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - blocks
      - A coarse run, or HI with no integral count left, ends burst mode and
        clears the segment and LOCK. Fixed on the model plant at ss and ff; at
-       tt the case never locks at 6 mA (listed miss).
+       tt the case never locks at 6 mA (listed miss), and on transistors at
+       tt LOCK was still low when the load fell at 5 us (``make fall-tt``,
+       schematic), so the case has not run there.
      - Controller bench, the locked fall, with a planted bug; ``fall`` on
        transistors at tt (``make fall-tt``, outside CI).
    * - S3

@@ -54,6 +54,21 @@ top-level bench starts with RST_N low and the latches cleared, and the POR
 delay capacitor part charged, so the controller is released about 40 ns into
 the run and the soft start runs as on silicon.
 
+That reset lasted 33-52 ns over corners and VIN, and the soft-start discharge
+took 75-133 mV off the thresholds meanwhile. VOUT then sat above the window,
+the count stayed at 0 while the 10 mA load came on, and VOUT fell to
+0.50-0.55 V before the loop caught it; seven of the 36 regulation runs were
+still moving in their last 350 ns (CI run of 2026-12-23). Fix: the POR delay
+capacitor starts at 0.48 VIN instead of 0.45 VIN, so the release comes 7-21 ns
+in and the thresholds lose 20-40 mV (the POR and ladder alone at tt, slow and
+fast, VIN 0.95, 1.1 and 1.32 V; at 0.49 VIN some corners were released at the
+first time point, which the rule above forbids).
+
+In the same runs a coarse run down was entered at count 0 (VOUT above the
+lowered window), which moved nothing but marked a coarse run, so the coarse run
+up that followed 8 clocks later took half steps. Fix: no coarse run at an end
+of the count.
+
 ## Start-up overshoot and slow recovery
 Once released, the first cut's thresholds ramped faster than the loop follows
 (VREF_L at 0.45 V 0.27 µs and at 0.79 V 0.84 µs after release, ladder bench at
@@ -100,6 +115,34 @@ In the CI run of 2026-12-23 the start at slow and 10 mA did not settle within
 soft-start target itself reaches 10 mV of final only 1.67 µs after release
 (ladder bench, wcs passives), and the 160-clock start window ends before it.
 Open (pending `startup_time`).
+
+A run that saved every control line (tt, 0.2 mA) showed why: the hold
+capacitors of the thresholds charge from VREF through the soft-start switches
+while VIN is still low, and the 8 µA discharge has not emptied them at release
+(VREF_L 0.16 V), while VOUT is at 0 V. The count then rose one unit per clock,
+VOUT lagged the target by up to 0.3 V, and it crossed the target with 48 fine
+and 11 coarse units on. The controller bench's plant was made to show this:
+its units now saturate at large VSD (twice the 0.3 V current at 1 V, as in the
+array bench at tt), and its target starts at 0.2 of final and rises at a near
+constant rate to 0.71 of final, then settles exponentially, like the ladder.
+
+| attempt (controller bench, start cases, ss/tt/ff, 0.7-1.4 µs ramps) | worst overshoot | worst settle |
+|---|---|---|
+| one unit per clock in the start window, as before | 39.3 mV (tt, 0.7 µs, 0.2 mA) | 2.14 µs |
+| two units per clock in the start window | 67.9 mV (tt, 10 mA: a limit cycle of two-unit steps) | 2.10 µs |
+| one unit per clock, two once a run has lasted six clocks | 27.8 mV (ff, 1.4 µs, 10 mA) | 2.21 µs (1.4 µs ramps) |
+| the same, doubling further up to 4 or 8 | 146 mV (ff, 10 mA) | 2.23 µs |
+
+The third is kept: a long run means that VOUT lags the target, and the larger
+step ends at the next decision of the other side, so the loop near balance
+still moves one unit per clock. On transistors the start at tt then overshoots
+9.9 mV (0.2 mA) and 9.8 mV (10 mA) and settles within 10 mV 0.89 and 1.42 µs
+after release (`signoff sim ... startup --corner tt`, schematic). The settle
+misses with 1.4 µs ramps are the target's own: it is still more than 10 mV
+from final 2 µs after release. The same law makes the recovery from count 0
+at 10 mA, with the load on during a 40 ns reset, overshoot 46-59 mV on the
+model plant (listed misses `*_recover_10mA`; the planted bug for the reload now
+names `tt_recover_2mA`).
 
 ## Upper comparator blind in one mismatch sample at VIN 1.0 V
 In mismatch sample 1 at VIN 1.0 V, 10 mA, HI never rose while VOUT_core sat
@@ -280,18 +323,40 @@ at final so that the start window is cancelled), LOCK needing 5.0 µs or less:
 
 The second came closest, but on the model plant at ss it locked on a wrong
 half period (20 clocks) and burst mode then gave 19.6 mV against 7.9 mV, so
-it was not kept. Open (pending `ripple`).
+it was not kept.
 
-## Ripple grew with the preamplified comparators
-With the first cut's comparators the ripple condition at tt gave 7.4-8.3 mV
-p-p after LOCK and 7.55 mV with burst mode off. With the preamplified
-comparators (CI run of 2026-12-23 and `make ripple-nlsc` the same day, 8 µs
-runs, schematic), VOUT p-p over the last 2 µs is 21.4 mV at tt and 28.2 mV at
-slow, with burst mode on (never locked) and off alike; fast gives 8.28 mV off
-and 8.78 mV on (locked at 3.63 µs, lost at 4.12 µs). The likely cause is the
-preamplifier's settling (about 4 ns, a hand estimate), which adds most of a
-clock to the loop delay that the hold-off of 3 and the kick were chosen for.
-Not yet tried. Open (pending `ripple`).
+With the true triangle on VIN (below), LOCK rose at 3.29 µs at tt and 3.35 µs
+at fast, but at 7.80 µs at slow, too late for the deck (`signoff sim ...
+ripple --corner slow`, schematic). On the model plant at ss the cause shows:
+the count moves only about two fine units per half period, VOUT drifts across
+the window inside each half, and near VIN's minimum it stays below the window
+for six clocks, so a coarse run starts and ends burst mode before the second
+half period is timed. A fourth attempt, a longer same-side run (9, 12 or 15
+clocks) before coarse steps while in burst mode, never locked at ss either and
+raised the load-step undershoot to 68-87 mV (ss) and the overshoot after it to
+75-88 mV (tt, ff), because the load step meets burst mode before the slew-rate
+flag ends it; not kept. Open (pending `ripple` at slow).
+
+## Ripple grew with the preamplified comparators: VIN was no triangle
+With the preamplified comparators (CI run of 2026-12-23 and `make
+ripple-nlsc` the same day, 8 µs runs, schematic), VOUT p-p over the last 2 µs
+was 21.4 mV at tt and 28.2 mV at slow, with burst mode on (never locked) and
+off alike. The comparators were suspected, but a run that saved HI, LO, VIN
+and every control line showed VOUT quiet (count steady, inside the window)
+for half of each period and a 20 mV excursion once a period, right after VIN
+fell 46 mV within one time step. The ripple source was `PULSE(... 0 500n 500n
+0 1u)`: ngspice takes a zero pulse width as not given and uses its default,
+so VIN rose for 500 ns, held its top to the end of the period and dropped at
+once, a sawtooth with a step rather than the specification's triangle. A
+10-line deck with the same source and a repeating PWL beside it showed the
+held top (1.125 V at 750 ns, where the triangle is at 1.100 V).
+
+Fix: the ripple and fall decks drive VIN with `PWL(0 {vdd-0.025} 500n
+{vdd+0.025} 1u {vdd-0.025}) r=0`. With the triangle, the ripple deck at tt
+locked at 3.29 µs and gave 7.90 mV p-p, and 7.91 mV with burst mode off
+(`signoff sim ... ripple --corner tt`, with and without `--at burst=0`,
+schematic). The figures of the first cut's ripple runs came from the same
+source.
 
 
 ## Slew-rate detector could not tell a ramp from the ripple
