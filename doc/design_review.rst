@@ -147,11 +147,11 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - Burst mode gains nothing at tt, and at slow LOCK never rises and the
        ripple is 18.2 mV.
      - blocks
-     - Open. After the learning repair (F9) LOCK rises too late for the 8 us
-       ripple deck at tt and slow (CI run of 2026-12-23); fast locked at
-       3.63 us with 8.78 mV p-p and lost LOCK at 4.12 us. With the
-       preamplified comparators the ripple is 21.4 mV (tt) and 28.2 mV
-       (slow) with burst mode on and off alike (``make ripple-nlsc``).
+     - With a true triangle on VIN (the ripple source was a sawtooth with a
+       50 mV step), the CI run of 2026-12-23 on f0ea4be locked at every
+       corner: 7.52 mV (tt), 11.75 mV (slow, LOCK lost at 6.76 us) and
+       7.92 mV (fast). Burst mode off at tt: 7.91 mV, so NLSC buys 0.4 mV
+       there; slow and fast with burst mode off are not run yet.
      - ``ripple`` at every corner, with ``burst`` 0 and 1.
    * - F7
      - The ripple deck's ``.control`` fails on a parameter and judges
@@ -190,8 +190,9 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
        a run's step grows from one unit a clock to two after six clocks on
        one side, so that VOUT catches a target that starts at 0.16 V while
        VOUT is at 0 V.
-     - ``startup`` at both loads (tt: settled 0.89 and 1.42 us, overshoot
-       9.9 and 9.8 mV, schematic, ``signoff sim``); controller-bench start
+     - ``startup`` at both loads (tt: overshoot 24.3 and 57.2 mV, not
+       settled at 10 mA, in the CI run of 2026-12-23 on f0ea4be: the end of
+       the start window disturbs VOUT, open); controller-bench start
        cases from VOUT = 0 V at three ramp lengths, and with a clear that
        failed.
    * - F11
@@ -211,8 +212,9 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
        level (0.25-0.30 V) a starved-tail sense makes both halves read "VOUT
        below" too. With no coarse run in the start window the count rises one
        unit per clock, two once a run has lasted six clocks, and VOUT follows
-       the ramping target: 9.9 mV overshoot at tt, 0.2 mA (``startup``,
-       schematic). Fixed.
+       the ramping target. The start no longer depends on the latch state;
+       the overshoot left (57.2 mV at tt, 10 mA) comes at the end of the
+       start window (open, pending ``startup_overshoot``).
      - ``startup`` from a VIN ramp.
    * - S2
      - Locked at 6 mA, a fall to 0.2 mA leaves the segment sweeping and VOUT

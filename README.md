@@ -31,33 +31,33 @@ Converters", IEEE Transactions on Power Electronics, 2020, section II).
 ## Results
 
 From the last CI run (`.ci/run` on a clean clone with an empty HOME,
-2026-12-23, `signoff run signoff/tinrail.toml`), on the schematic: every
-block is transistors with estimated wire loads, the controller runs through
-d_cosim, and no layout is extracted yet. Corners: tt (1.1 V, 25 C, VDIG
-1.2 V), slow (ss, 0.95 V, -40 C, VDIG 1.08 V), fast (ff, 1.32 V, -40 C, VDIG
-1.32 V); each row's own VIN, load and temperature override the corner's. The
-verdict of that run was SIGNOFF FAIL, because its pending list still named
-rows that it met (undershoot, the comparator offset); `signoff/pending` now
-holds exactly the rows that it did not meet.
+2026-12-23, commit f0ea4be, `signoff run signoff/tinrail.toml`), on the
+schematic: every block is transistors with estimated wire loads, the
+controller runs through d_cosim, and no layout is extracted yet. Corners: tt
+(1.1 V, 25 C, VDIG 1.2 V), slow (ss, 0.95 V, -40 C, VDIG 1.08 V), fast (ff,
+1.32 V, -40 C, VDIG 1.32 V); each row's own VIN, load and temperature override
+the corner's. That run's pending list was older; `signoff/pending` now holds
+exactly the rows that the run did not meet.
 
-| row | limit | figure (schematic, CI run of 2026-12-23) | verdict |
+| row | limit | figure (schematic, CI run of 2026-12-23, f0ea4be) | verdict |
 |---|---|---|---|
-| ripple after lock, 2 mA, 50 mV at 1 MHz | <= 12 mV | fast 8.78 mV (LOCK at 3.63 us, lost at 4.12 us); no LOCK in 8 us at tt and slow, so no figure | open |
-| mean VOUT error, ripple condition (function, function_tt) | <= 25 mV | 0.64-0.97 mV at the three corners | met |
+| ripple after lock, 2 mA, 50 mV at 1 MHz | <= 12 mV | tt 7.52 mV (LOCK 3.29 us), slow 11.75 mV (LOCK 4.80 us, lost at 6.76 us), fast 7.92 mV (LOCK 4.02 us) | met |
+| ripple stretch | <= 6 mV | 7.52-11.75 mV | missed (stretch) |
+| mean VOUT error, ripple condition (function, function_tt) | <= 25 mV | 1.84-2.32 mV at the three corners | met |
 | dropout, VIN 0.95 V, 10 mA, slow | >= 0.78 V | 0.7889 V (-40 C), 0.7909 V (125 C) | met |
-| undershoot, 1 to 5 mA | <= 80 mV | 42.8 (tt), 46.0 (slow), 37.0 mV (fast) | met |
-| mean VOUT, 0.2-10 mA, VIN 1.0-1.32 V, 3 mismatch samples | 0.775-0.825 V | 29 of 36 runs 0.786-0.804 V; 7 runs at 10 mA (mostly VIN 1.32 V) still moving, no figure | open |
-| start-up settling | <= 2 us | tt 1.90 / 1.34 us (0.2 / 10 mA), slow 1.37 us / not settled, fast 0.86 / 0.96 us | open at slow, 10 mA |
-| start-up overshoot | <= 40 mV | tt 53.5 / 22.7 mV, slow 20.3 / 23.0 mV, fast 7.4 / 8.1 mV | open at tt, 0.2 mA |
-| quiescent current, 0.2 mA, tt | <= 60 uA | 30.05 uA | met |
+| undershoot, 1 to 5 mA | <= 80 mV | 43.3 (tt), 54.3 (slow), 33.2 mV (fast) | met |
+| mean VOUT, 0.2-10 mA, VIN 1.0-1.32 V, 3 mismatch samples | 0.775-0.825 V | 35 of 36 runs 0.7876-0.8043 V; fast, 0.2 mA, 1.32 V, sample 2 still moving, no figure | open |
+| start-up settling | <= 2 us | tt 1.56 us / not settled (0.2 / 10 mA), slow 1.22 / 1.28 us, fast 0.89 us / not settled | open |
+| start-up overshoot | <= 40 mV | tt 24.3 / 57.2 mV, slow 0.2 / 0.0 mV, fast 7.0 / 24.8 mV | open at tt, 10 mA |
+| quiescent current, 0.2 mA, tt | <= 60 uA | 29.83 uA | met |
 | comparator resolve, slow, 0.95 V | <= 5 ns | 2.26 ns | met |
 | POR release, -40 and 125 C | 0.70-0.93 V | 0.860-0.883 V | met |
 | comparators' VIN current, both halves, tt (project) | <= 30 uA | 28.99 uA | met |
 | comparator offset, sigma of 30 seeds, tt (project) | <= 1 mV | 0.71 mV | met |
-| tap kick (project) | <= 1 mV | 0.64 (tt), 0.33 (slow), 0.99 mV (fast) | met |
+| tap kick (project) | <= 1 mV | 0.33-0.99 mV | met |
 | decision ready before the capture edge, slow (project) | >= 1 ns | 2.74 ns | met |
-| overshoot after the load step (project) | <= 40 mV | 16.2 (tt), 17.5 (slow), 36.7 mV (fast) | met |
-| VOUT p-p from 1 us after the step (project) | <= 12 mV | 4.32 (tt), 2.36 (slow), 0.43 mV (fast) | met |
+| overshoot after the load step (project) | <= 40 mV | 15.7 (tt), 17.3 (slow), 7.2 mV (fast) | met |
+| VOUT p-p from 1 us after the step (project) | <= 12 mV | 4.41 (tt), 2.49 (slow), 0.37 mV (fast) | met |
 
 The real-number model, the controller's logic bench, reset test and flow are
 not built yet; their rows stand in `signoff/pending`, which CI prints with the
@@ -65,21 +65,21 @@ parts not built.
 
 ### What NLSC buys
 
-Ripple condition, 8 µs runs, schematic, 2026-12-23; VOUT p-p over the last
-2 µs. Burst mode on: the CI run's waveforms (where LOCK never rose, the p-p
-that `benches/measure.py` now prints as `vout_pp_unlocked_mv`, read from that
-run's waves). Burst mode off: `make ripple-nlsc`.
+Ripple condition, 8 µs runs, schematic; VOUT p-p over two ripple periods
+from one period after LOCK. Burst mode on: the CI run above. Burst mode off
+(`make ripple-nlsc`, tt only so far, `signoff sim ... ripple --corner tt --at
+burst=0`, commit 806921a): p-p over the last 2 µs.
 
 | corner | burst mode on | burst mode off |
 |---|---|---|
-| tt | 21.4 mV (LOCK never rose) | 21.4 mV |
-| slow | 28.2 mV (LOCK never rose) | 28.2 mV |
-| fast | 8.78 mV after LOCK (3.63 µs; lost at 4.12 µs) | 8.28 mV |
+| tt | 7.52 mV | 7.91 mV |
+| slow | 11.75 mV | not run yet |
+| fast | 7.92 mV | not run yet |
 
-With the present controller and comparators NLSC buys nothing, and the ripple
-without it has grown from the first cut's 7.55 mV at tt (doc/failures.md).
-The locked 6 to 0.2 mA load fall at tt (`make fall-tt`, same day) did not run:
-LOCK never rose at 6 mA before the fall.
+At tt NLSC buys 0.4 mV. The earlier figures of 21-28 mV came from a VIN
+source that was a sawtooth with a 50 mV step, not the triangle
+(doc/failures.md). The locked 6 to 0.2 mA load fall at tt (`make fall-tt`)
+did not run its case: LOCK was still low at 6 mA when the load fell at 5 µs.
 
 ## Ports
 
@@ -141,13 +141,13 @@ To simulate one bench at one corner while designing:
 
 ## Simulation cost
 
-`make sim-cost` (the ripple condition at tt over 3 µs, schematic, with the
-preamplified comparators, 2026-12-23, five simulations sharing the machine):
-265.3 CPU-s per simulated µs, 187.6 accepted time points per clock, 25.6% of
-time points rejected, 3.16 Newton iterations each, from ngspice's own
-accounting, with gear integration, reltol 1e-3, KLU and chgtol 5e-16.
+`make sim-cost` (the ripple condition at tt over 3 µs, schematic, commit
+d7875c9, 2026-12-23, four simulations sharing the machine): 204.9 CPU-s per
+simulated µs, 187.5 accepted time points per clock, 26.2% of time points
+rejected, 3.18 Newton iterations each, from ngspice's own accounting, with
+gear integration, reltol 1e-3, KLU and chgtol 5e-16.
 
-The whole `signoff run` in the CI run of 2026-12-23 took 4144 s of wall time
-and 32508 CPU-s (user) on 8 cores, and the whole of `.ci/run` 4204 s and
-32566 CPU-s: over the hour that the project allows the sign-off (pending
-`ci_time`). Every top-level run at every corner reached its end.
+The whole `signoff run` in the CI run of 2026-12-23 (commit f0ea4be) took
+3044 s of wall time and 23993 CPU-s (user) on 8 cores, and the whole of
+`.ci/run` 3095 s and 24043 CPU-s: within the hour, short of the 30 minutes
+aimed at. Every top-level run at every corner reached its end.

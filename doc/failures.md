@@ -135,14 +135,30 @@ constant rate to 0.71 of final, then settles exponentially, like the ladder.
 
 The third is kept: a long run means that VOUT lags the target, and the larger
 step ends at the next decision of the other side, so the loop near balance
-still moves one unit per clock. On transistors the start at tt then overshoots
-9.9 mV (0.2 mA) and 9.8 mV (10 mA) and settles within 10 mV 0.89 and 1.42 µs
-after release (`signoff sim ... startup --corner tt`, schematic). The settle
+still moves one unit per clock. On transistors its first form (step two once
+a run had lasted six clocks, kept until the side changed) overshot 9.9 mV
+(0.2 mA) and 9.8 mV (10 mA) at tt and settled 0.89 and 1.42 µs after release
+(`signoff sim ... startup --corner tt`, schematic); the committed form did
+worse in CI (below). The settle
 misses with 1.4 µs ramps are the target's own: it is still more than 10 mV
 from final 2 µs after release. The same law makes the recovery from count 0
 at 10 mA, with the load on during a 40 ns reset, overshoot 46-59 mV on the
 model plant (listed misses `*_recover_10mA`; the planted bug for the reload now
 names `tt_recover_2mA`).
+
+In the CI run of 2026-12-23 on commit f0ea4be (the kept law, written as a
+step that doubles every six clocks up to two, with no coarse run at an end of
+the count), the start at tt overshot 24.3 mV at 0.2 mA and 57.2 mV at 10 mA,
+and at tt and fast with 10 mA VOUT was not within 10 mV before the run's final
+span. At 10 mA VOUT held 5-20 mV below the window through the start window,
+and the disturbance (a dip to -65 mV, then +41 mV) came when the 160-clock
+window ended, 1.6 µs after release; at 0.2 mA VOUT jumped from -6 to +21 mV at
+the same moment. The likely cause: a long start run still open at the window's
+end keeps its reload, which then happens at a later side change from the
+start's trip count. A change that clears that run when the window ends passed
+the controller bench at ss, tt and ff but broke the Verilator build (its
+combinational order), so it is not in. Open (pending `startup_overshoot`,
+`startup_time`).
 
 ## Upper comparator blind in one mismatch sample at VIN 1.0 V
 In mismatch sample 1 at VIN 1.0 V, 10 mA, HI never rose while VOUT_core sat
