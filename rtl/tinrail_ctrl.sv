@@ -15,7 +15,7 @@ module tinrail_ctrl #(
   parameter int RESIDUAL    = 3,     // integral count span in one locked half period that empties the segment
   parameter int START       = 160,   // clocks after release without coarse steps or burst mode: the
                                      // soft-start target is within 10 mV of final 1.25 us after release at tt
-  parameter int START_STEP  = 2,     // integral step in the start window once a run has lasted RUN_COARSE clocks
+  parameter int START_STEP  = 2,     // largest integral step in the start window, reached after RUN_COARSE clocks of one side
   parameter int HALF_MIN    = 20,    // plausible half period of the input ripple, clocks
   parameter int HALF_MAX    = 1000
 ) (
@@ -184,7 +184,7 @@ module tinrail_ctrl #(
     start_run = starting && !in_window && side_d == side && run == RUN_LAST;
     if (start_run) q_trip_d = q_n;
     start_long_d = start_run ? 1'b1 : (side_d != side) ? 1'b0 : start_long;
-    // In the start window a run's step doubles every RUN_COARSE clocks, up to COARSE_STEP, so
+    // In the start window a run's step doubles every RUN_COARSE clocks, up to START_STEP, so
     // that the count catches a target that ramps away or a load that took VOUT down in reset
     start_tick_d = (in_window || side_d != side || start_tick == 3'(RUN_COARSE - 1)) ? 3'd0 : start_tick + 1;
     if (in_window || side_d != side)

@@ -105,7 +105,8 @@ module ctrl_tb;
     end
     if (ramp_on) begin
       // The ladder's hold capacitors charge at a near-constant rate up to about 0.71 of
-      // final, then settle exponentially (ladder bench); they are not empty at release.
+      // final, then settle exponentially; they are not empty at release (VREF_L 0.16 V in
+      // the same tt start-up run)
       if (!rst_n) target = target_start;
       else begin
         ramp_lin = 0.25 / t_ramp_ns;
@@ -117,8 +118,9 @@ module ctrl_tb;
     end
     v_high = 0.803 * target;
     v_low = 0.797 * target;
-    // Triode near the operating point, saturating at large VSD (tt array bench: a fine
-    // unit carries twice its 0.3 V current at 1 V)
+    // Triode near the operating point, saturating at large VSD: in a tt start-up run of the
+    // whole regulator that saved every control line, a fine unit carried about 0.23 mA at
+    // VSD 1 V, against 0.138 mA at 0.3 V here (the tanh gives 0.26 mA)
     i_array = (n_fine * g_fine + n_coarse * g_coarse) * 0.3 * sat(vin - vout);
     if (i_array < 0.0) i_array = 0.0;
     i_net = i_array - iload;

@@ -122,9 +122,10 @@ while VIN is still low, and the 8 µA discharge has not emptied them at release
 (VREF_L 0.16 V), while VOUT is at 0 V. The count then rose one unit per clock,
 VOUT lagged the target by up to 0.3 V, and it crossed the target with 48 fine
 and 11 coarse units on. The controller bench's plant was made to show this:
-its units now saturate at large VSD (twice the 0.3 V current at 1 V, as in the
-array bench at tt), and its target starts at 0.2 of final and rises at a near
-constant rate to 0.71 of final, then settles exponentially, like the ladder.
+its units now saturate at large VSD (0.26 mA a fine unit at 1 V against
+0.138 mA at 0.3 V; the same transistor run gave about 0.23 mA), and its target
+starts at 0.2 of final and rises at a near constant rate to 0.71 of final, then
+settles exponentially, as VREF_L did in that run.
 
 | attempt (controller bench, start cases, ss/tt/ff, 0.7-1.4 µs ramps) | worst overshoot | worst settle |
 |---|---|---|
