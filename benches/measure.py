@@ -184,7 +184,10 @@ def dropout(waves, span):
 
 
 def loadstep(waves, before, settle):
-    """Dip below the level before the step, the peak after the dip, and p-p once settled."""
+    """Dip below the level before the step, the highest point above that level after the step, and p-p once settled.
+
+    The overshoot is taken over the whole settling time, not after the lowest point only: when a
+    later dip is the deeper one, the peak between the two dips is still an overshoot."""
     time = vector(waves, "time")
     vout = vector(waves, "v(vout)")
     step = vector(waves, "v(istep)")
@@ -198,10 +201,10 @@ def loadstep(waves, before, settle):
     if abs(moved) > DRIFT_LIMIT:
         return {}, [f"VOUT still moves by {moved * 1e3:.1f} mV before the step, so there is no undershoot"]
 
-    # Lowest point within the settling time, then the highest after it
+    # Lowest and highest points within the settling time
     points = window(time, vout, t_start, t_start + settle)
     t_low, v_low = min(points, key=lambda point: point[1])
-    v_high = max(v for t, v in points if t >= t_low)
+    t_high, v_high = max(points, key=lambda point: point[1])
     end = time[-1]
     if end - (t_start + settle) < 0.2e-6:
         raise MeasureError("the run ends too soon after the settling time for a settled p-p")
@@ -209,7 +212,7 @@ def loadstep(waves, before, settle):
         "undershoot_mv": (level - v_low) * 1e3,
         "overshoot_mv": max(0.0, v_high - level) * 1e3,
         "settled_pp_mv": peak_to_peak(time, vout, t_start + settle, end) * 1e3,
-    }, [f"step at {t_step * 1e6:.3f} us, lowest point {(t_low - t_step) * 1e9:.0f} ns after it"]
+    }, [f"step at {t_step * 1e6:.3f} us, lowest point {(t_low - t_step) * 1e9:.0f} ns and highest {(t_high - t_step) * 1e9:.0f} ns after it"]
 
 
 def startup(waves, final_span):

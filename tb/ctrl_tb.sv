@@ -447,8 +447,12 @@ module ctrl_tb;
     highest = -10.0;
     low_late = 10.0;
     high_late = -10.0;
-    for (int i = at_lowest; i < trace_t.size(); i++) begin
+    // The overshoot is the highest point anywhere after the edge: a later, deeper dip must not
+    // hide a peak between the two dips
+    for (int i = 0; i < trace_t.size(); i++) begin
       if (trace_v[i] > highest) highest = trace_v[i];
+    end
+    for (int i = at_lowest; i < trace_t.size(); i++) begin
       if (trace_t[i] >= 1000.0 && trace_v[i] < low_late) low_late = trace_v[i];
       if (trace_t[i] >= 1000.0 && trace_v[i] > high_late) high_late = trace_v[i];
     end

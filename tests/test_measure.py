@@ -245,6 +245,30 @@ class LoadStep(unittest.TestCase):
         self.assertAlmostEqual(figures["undershoot_mv"], 15.0, delta=0.1)
         self.assertAlmostEqual(figures["overshoot_mv"], 45.0, delta=0.1)
 
+    def test_peak_before_a_deeper_second_dip_counts(self):
+        # 30 mV dip, 45 mV peak, then a 60 mV dip: the peak between the dips is the overshoot
+        def vout(t):
+            if t < 1.0e-6:
+                return 0.8
+            if t < 1.1e-6:
+                return 0.8 - 0.030 * (t - 1.0e-6) / 0.1e-6
+            if t < 1.2e-6:
+                return 0.770 + 0.075 * (t - 1.1e-6) / 0.1e-6
+            if t < 1.4e-6:
+                return 0.845 - 0.105 * (t - 1.2e-6) / 0.2e-6
+            if t < 1.6e-6:
+                return 0.740 + 0.060 * (t - 1.4e-6) / 0.2e-6
+            return 0.8
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, {
+                "v(vout)": vout,
+                "v(istep)": lambda t: 1 + 4 * min(1.0, max(0.0, (t - 0.95e-6) / 0.1e-6)),
+            }, stop=2.5e-6)
+            code, figures, _ = run("loadstep", path)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["undershoot_mv"], 60.0, delta=0.1)
+        self.assertAlmostEqual(figures["overshoot_mv"], 45.0, delta=0.1)
+
     def test_unsettled_start_gives_no_undershoot(self):
         with tempfile.TemporaryDirectory() as folder:
             path = write(folder, {

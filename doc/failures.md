@@ -161,6 +161,32 @@ the controller bench at ss, tt and ff but broke the Verilator build (its
 combinational order), so it is not in. Open (pending `startup_overshoot`,
 `startup_time`).
 
+That change, made again with the order mended, left both figures as they were
+(tt: 0.2 mA 1.57 µs, 24.9 mV; 10 mA not settled, 57.2 mV; `signoff sim ...
+startup --corner tt`, schematic). Two copies of the same deck that saved every
+switch line and both thresholds showed the real causes:
+
+- At 0.2 mA VOUT passed the ramping target at about 4.4 V/µs, the count went
+  to 0, and VOUT waited 15 mV above final for the target. That run of "above"
+  had lasted six clocks, so when the target reached VOUT the start reload took
+  the count to the midpoint of 0 and its trip count, 16 fine units at once:
+  VOUT jumped from -5 to +25 mV.
+- At 10 mA the count sits on the full-width units (about 54 of 128), where one
+  step is four quarter units. Without hold-off the start window cycled
+  through the window at 20 mV p-p with runs of six clocks, and the first
+  coarse run after the window stepped 8 counts, 32 quarter units, a clock
+  (dip to -65 mV, then +41 mV).
+
+| attempt (`signoff sim ... startup --corner tt`, schematic) | 0.2 mA: settle, overshoot | 10 mA: settle, overshoot |
+|---|---|---|
+| a long start run still open at the window's end is cleared | 1.57 µs, 24.9 mV | not settled, 57.2 mV |
+| the same, and no start reload after a run that held the count at an end | 1.19 µs, 13.5 mV | not settled, 57.2 mV |
+| the same, and coarse steps a quarter as large on the full-width units, an upward coarse run reloading two of its steps lower | 1.19 µs, 13.5 mV | 1.66 µs, 10.8 mV |
+
+The last is kept. A fourth law, the normal hold-off in the start window until
+a run has lasted six clocks, was tried on the controller bench only: it
+overshot 51 mV at tt with a 0.7 µs ramp and 0.2 mA, so it is not in.
+
 ## Upper comparator blind in one mismatch sample at VIN 1.0 V
 In mismatch sample 1 at VIN 1.0 V, 10 mA, HI never rose while VOUT_core sat
 29 mV above VREF_H (tt: VOUT 0.822 V; fast: 0.830 V), so the loop stayed there.
@@ -398,3 +424,35 @@ the 0.933 MHz case learns 101 clocks against 107.2 and a segment top lands
 43.9 clocks from VIN's minimum, and the other two never lock before their
 change, so they test nothing (`make ctrl-bench` as committed, listed misses). Open
 (pending `nlsc_resync`).
+
+## Load-step overshoot hidden by its measurement
+The loadstep measurement took the highest point after the lowest one. After
+the 1 to 5 mA step the first coarse run ran past the balance, VOUT rose well
+above its level, and a second, deeper dip followed; the peak between the dips
+was never counted. Read again from the waves of the CI run of 2026-12-23 on
+commit f0ea4be, the overshoot was 37.3 (tt), 50.4 (slow) and 46.9 mV (fast),
+against the 15.7, 17.3 and 7.2 mV reported. The controller bench's step case
+had the same flaw (a 49 mV peak at tt, reported as 28.5 mV). Both now take the
+highest point over the whole settling time, and `tests/test_measure.py` has a
+case with a deeper second dip.
+
+Cause in the design: the first coarse run steps 8 counts a clock, VOUT
+re-enters the window with the count far past the balance, and the reload acts
+about two clocks later; above 48 counts each count is a full-width unit, so a
+coarse step there was 32 quarter units. Coarse steps are now a quarter as large
+on the full-width units, and an upward coarse run reloads two of its steps
+below the midpoint. At tt: undershoot 40.6 mV, overshoot 18.5 mV, settled
+p-p 2.89 mV (`signoff sim ... loadstep --corner tt`, schematic). On the
+controller bench the ff step overshoot fell from 49 to 31 mV. Two steps
+subtracted on downward runs as well left VOUT up to 44 mV high for 2 µs after
+the locked 6 to 0.2 mA fall at ss and ff, so downward runs keep the plain
+midpoint.
+
+## Light-load regulation cycles slower than the mean's span
+At fast, 0.2 mA, VIN 1.32 V, one fine unit carries more than the load, so the
+loop cycles between counts with a period of about 0.55 µs and 16 mV p-p
+(regulation bench, CI run of 2026-12-23, f0ea4be, sample 2). The mean's span
+is 350 ns, so its drift test saw a moving VOUT and gave no mean; the same run
+at tt, 0.2 mA, 1.32 V rose through the window over 0.8 µs. At 10 mA and VIN
+1.32 V that run printed VOUT p-p of 11-21 mV (tt) and 22-37 mV (slow) over the
+span; no row limits it. Open (pending `vout_mean`).
