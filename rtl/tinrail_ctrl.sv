@@ -216,13 +216,14 @@ module tinrail_ctrl #(
     if ((end_coarse || (start_long && side_d != side && !pinned)) && RELOAD != 0) begin
       // Coarse steps end past the balance by about as much as they started short of it:
       // reload midway between the trip count and the present one. An upward run is seen to
-      // end about two clocks late (the decision and the array lag VOUT), so two of its steps
-      // come off first. A downward run keeps the plain midpoint: with two steps added back,
+      // end two to three clocks late (the decision and the array lag VOUT), so three of its
+      // steps come off first: with two, the 1 to 5 mA step overshot 41.4 mV at fast on
+      // transistors, with three 24.7 mV. A downward run keeps the plain midpoint: with two steps added back,
       // VOUT stayed up to 44 mV high for 2 us after a 6 to 0.2 mA fall (controller bench, ss
       // and ff plants). A long start run that held the count at an end has no estimate at
       // all: VOUT waited there for the ramping target while the count moved nothing.
       q_value = (end_coarse && coarse_up)
-                ? ($signed({4'b0000, q_trip}) + q_value + ONE - 2 * $signed({{QW{1'b0}}, c_last})) >>> 1
+                ? ($signed({4'b0000, q_trip}) + q_value + ONE - 3 * $signed({{QW{1'b0}}, c_last})) >>> 1
                 : ($signed({4'b0000, q_trip}) + q_value + ONE) >>> 1;
     end
     if (step_up)

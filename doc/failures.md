@@ -181,7 +181,7 @@ switch line and both thresholds showed the real causes:
 |---|---|---|
 | a long start run still open at the window's end is cleared | 1.57 µs, 24.9 mV | not settled, 57.2 mV |
 | the same, and no start reload after a run that held the count at an end | 1.19 µs, 13.5 mV | not settled, 57.2 mV |
-| the same, and coarse steps a quarter as large on the full-width units, an upward coarse run reloading two of its steps lower | 1.19 µs, 13.5 mV | 1.66 µs, 10.8 mV |
+| the same, and coarse steps a quarter as large on the full-width units, an upward coarse run reloading two of its steps lower (three in the kept form, next section) | 1.19 µs, 13.5 mV | 1.66 µs, 10.8 mV |
 
 The last is kept. A fourth law, the normal hold-off in the start window until
 a run has lasted six clocks, was tried on the controller bench only: it
@@ -440,10 +440,15 @@ Cause in the design: the first coarse run steps 8 counts a clock, VOUT
 re-enters the window with the count far past the balance, and the reload acts
 about two clocks later; above 48 counts each count is a full-width unit, so a
 coarse step there was 32 quarter units. Coarse steps are now a quarter as large
-on the full-width units, and an upward coarse run reloads two of its steps
-below the midpoint. At tt: undershoot 40.6 mV, overshoot 18.5 mV, settled
-p-p 2.89 mV (`signoff sim ... loadstep --corner tt`, schematic). On the
-controller bench the ff step overshoot fell from 49 to 31 mV. Two steps
+on the full-width units, and an upward coarse run reloads below the midpoint
+by some of its steps (`signoff sim ... loadstep`, schematic):
+
+| attempt | tt: undershoot, overshoot, settled p-p | slow | fast |
+|---|---|---|---|
+| two steps below the midpoint | 40.6, 18.5, 2.89 mV | 44.6, 17.7, 1.63 mV | 45.0, 41.4, 0.40 mV |
+| three steps below the midpoint | 40.7, 18.4, 3.44 mV | not run | 41.1, 24.7, 0.38 mV |
+
+The second is kept; CI runs it at every corner (README). Two steps
 subtracted on downward runs as well left VOUT up to 44 mV high for 2 µs after
 the locked 6 to 0.2 mA fall at ss and ff, so downward runs keep the plain
 midpoint.
