@@ -59,8 +59,8 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - margin
      - Coarse mode after a run of same-side decisions, cleared by the first
        decision inside; the count reloads at the midpoint when a coarse run
-       ends, an upward run a few of its steps lower (S4), and on the
-       full-width units a coarse step is a quarter as large.
+       ends (S4). The overshoot after the dip still reaches 37-50 mV on
+       transistors and about 50 mV on the model plant at tt and ff (open).
      - ``loadstep``; controller bench, the step at each detector phase.
    * - R6
      - With 2 mV comparator offset the window spread puts about a quarter of
@@ -136,8 +136,7 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - Benches start with the POR releasing inside the run (7-21 ns in) and
        the latches cleared. A coarse run, or a long same-side run in the
        start window, ends with the count reloaded midway between its trip
-       and present values (not after a start run that held the count at an
-       end); a planted bug without the reload fails the
+       and present values; a planted bug without the reload fails the
        recovery case at 2 mA. At 10 mA, with the load on during a 40 ns
        reset, the start window's law runs and VOUT comes back 46-59 mV high
        on the model plant (listed miss).
@@ -213,12 +212,9 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
        level (0.25-0.30 V) a starved-tail sense makes both halves read "VOUT
        below" too. With no coarse run in the start window the count rises one
        unit per clock, two once a run has lasted six clocks, and VOUT follows
-       the ramping target. The start no longer depends on the latch state.
-       The overshoot that was left at tt, 10 mA came from the first coarse
-       run after the start window, stepping 32 quarter units a clock on the
-       full-width units; with coarse steps scaled to the unit the start
-       meets both rows at every corner (``signoff sim ... startup``, see
-       the README for the run).
+       the ramping target. The start no longer depends on the latch state;
+       the overshoot left (57.2 mV at tt, 10 mA) comes at the end of the
+       start window (open, pending ``startup_overshoot``).
      - ``startup`` from a VIN ramp.
    * - S2
      - Locked at 6 mA, a fall to 0.2 mA leaves the segment sweeping and VOUT
@@ -244,12 +240,14 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
        oscillation after a 1-5 mA step.
      - blocks
      - Reload midway between the trip count and the present one when a
-       coarse run ends, an upward run a few of its steps lower for the two
-       or three clocks by which its end is seen late; coarse steps a quarter
-       as large on the full-width units; settled p-p and overshoot rows on
-       ``loadstep``. The overshoot had been measured after the lowest point
-       only, which hid a peak before a deeper second dip (doc/failures.md);
-       it is now the highest point over the whole settling time.
+       coarse run ends; settled p-p and overshoot rows on ``loadstep``. The
+       growing oscillation is gone (settled p-p met), but the first coarse
+       run still carries VOUT 37.2 (tt), 50.4 (slow) and 46.9 mV (fast)
+       above its level: the overshoot had been measured after the lowest
+       point only, which hid the peak before a deeper second dip
+       (doc/failures.md). Open (pending ``loadstep_overshoot``); a law
+       with coarse steps scaled to the unit and a lower upward reload meets
+       it but fails other rows, and waits on the branch ``start``.
      - ``loadstep`` prints ``settled_pp_mv``; ``regulation`` prints
        ``vout_pp_mv``.
    * - S5

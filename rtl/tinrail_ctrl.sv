@@ -16,8 +16,6 @@ module tinrail_ctrl #(
   parameter int START       = 160,   // clocks after release without coarse steps or burst mode: the
                                      // soft-start target is within 10 mV of final 1.25 us after release at tt
   parameter int START_STEP  = 2,     // largest integral step in the start window, reached after RUN_COARSE clocks of one side
-  parameter int FINE        = 48,    // the array's quarter-width units, switched first
-  parameter int WEIGHT      = 4,     // the current of one full-width unit in quarter-width units
   parameter int HALF_MIN    = 20,    // plausible half period of the input ripple, clocks
   parameter int HALF_MAX    = 1000
 ) (
@@ -85,7 +83,6 @@ module tinrail_ctrl #(
   dir_t              dir, dir_d;
   logic [1:0]        turns, turns_d, matched, matched_d;
   logic              starting, starting_d, flagged, flagged_d, start_long, start_long_d, start_run, start_cancel;
-  logic              pinned, pinned_d;
   logic [7:0]        start_count, start_count_d;
   logic [3:0]        start_rate, start_rate_d;
   logic [2:0]        start_tick, start_tick_d;
@@ -145,7 +142,6 @@ module tinrail_ctrl #(
   logic turn_max, turn_min, plausible;
   logic [AW-1:0] seg_need, seg_sum;
   logic signed [QW+3:0] q_value;
-  logic [3:0] c_step, c_last, c_last_d;
   logic [QW-1:0] q_out;
 
   always_comb begin
@@ -187,6 +183,7 @@ module tinrail_ctrl #(
     q_trip_d  = go_coarse ? q_n : q_trip;
     start_run = starting && !in_window && side_d == side && run == RUN_LAST;
     if (start_run) q_trip_d = q_n;
+    start_long_d = start_run ? 1'b1 : (side_d != side) ? 1'b0 : start_long;
     // In the start window a run's step doubles every RUN_COARSE clocks, up to START_STEP, so
     // that the count catches a target that ramps away or a load that took VOUT down in reset
     start_tick_d = (in_window || side_d != side || start_tick == 3'(RUN_COARSE - 1)) ? 3'd0 : start_tick + 1;
@@ -204,40 +201,19 @@ module tinrail_ctrl #(
     if (go_coarse)
       coarse_size_d = (calm < 6'(CALM)) ? ((coarse_size > 4'd1) ? coarse_size >> 1 : coarse_size) : 4'(COARSE_STEP);
 
-    // Coarse steps move the current, not the count, by a fixed amount: on the full-width units
-    // the step is a quarter. The surplus then ramps evenly, and the dip and its recovery
-    // are symmetric about the balance.
-    if ((below ? q_n >= QW'(FINE) : q_n > QW'(FINE)))
-      c_step = (coarse_size_d >= 4'(WEIGHT)) ? coarse_size_d / 4'(WEIGHT) : 4'd1;
-    else
-      c_step = coarse_size_d;
-
     q_value = $signed({4'b0000, q_n});
-    if ((end_coarse || (start_long && side_d != side && !pinned)) && RELOAD != 0) begin
-      // Coarse steps end past the balance by about as much as they started short of it:
-      // reload midway between the trip count and the present one. An upward run is seen to
-      // end two to three clocks late (the decision and the array lag VOUT), so three of its
-      // steps come off first: with two, the 1 to 5 mA step overshot 41.4 mV at fast on
-      // transistors, with three 24.7 mV. A downward run keeps the plain midpoint: with two steps added back,
-      // VOUT stayed up to 44 mV high for 2 us after a 6 to 0.2 mA fall (controller bench, ss
-      // and ff plants). A long start run that held the count at an end has no estimate at
-      // all: VOUT waited there for the ramping target while the count moved nothing.
-      q_value = (end_coarse && coarse_up)
-                ? ($signed({4'b0000, q_trip}) + q_value + ONE - 3 * $signed({{QW{1'b0}}, c_last})) >>> 1
-                : ($signed({4'b0000, q_trip}) + q_value + ONE) >>> 1;
-    end
+    if ((end_coarse || (start_long && side_d != side)) && RELOAD != 0)
+      // Coarse steps end past the balance by about as much as they started short of it.
+      q_value = ($signed({4'b0000, q_trip}) + q_value + ONE) >>> 1;
     if (step_up)
       q_value = q_value + (starting ? $signed({{(QW+0){1'b0}}, start_rate}) : ONE);
     else if (step_down)
       q_value = q_value - (starting ? $signed({{(QW+0){1'b0}}, start_rate}) : ONE);
     else if ((coarse_d || go_coarse) && below)
-      q_value = q_value + $signed({{QW{1'b0}}, c_step});
+      q_value = q_value + $signed({{QW{1'b0}}, coarse_size_d});
     else if ((coarse_d || go_coarse) && above)
-      q_value = q_value - $signed({{QW{1'b0}}, c_step});
+      q_value = q_value - $signed({{QW{1'b0}}, coarse_size_d});
     q_n_d = clamp(q_value);
-    c_last_d = (coarse_d || go_coarse) ? c_step : c_last;
-    pinned_d = (side_d != side) ? 1'b0 :
-               (start_long && ((above && q_n_d == '0) || (below && q_n_d == QW'(UNITS)))) ? 1'b1 : pinned;
 
     // Start window: the target still ramps, so no coarse run, no hold-off and no burst mode.
     // A start from an empty output reads "below" on its first clocks (the latches' clear, or
@@ -247,9 +223,6 @@ module tinrail_ctrl #(
     start_cancel  = (start_count > 8'(START - 4)) && !below;
     starting_d    = (start_count != 0) && !start_cancel;
     start_count_d = start_cancel ? 8'd0 : (start_count != 0) ? start_count - 1 : start_count;
-    // A long start run still open when the window ends has no reload left: its trip count
-    // is from the ramp, and a later side change would take the count back towards it
-    start_long_d = !starting_d ? 1'b0 : start_run ? 1'b1 : (side_d != side) ? 1'b0 : start_long;
 
     // Slew-rate detector: integral steps on every clock of the interval
     // Coarse steps count too until the flag has risen for this transient
@@ -258,7 +231,7 @@ module tinrail_ctrl #(
     else if (step_down)
       sr_step = -5'sd1;
     else if ((coarse_d || go_coarse) && !flagged)
-      sr_step = below ? $signed({1'b0, c_step}) : -$signed({1'b0, c_step});
+      sr_step = below ? $signed({1'b0, coarse_size_d}) : -$signed({1'b0, coarse_size_d});
     else
       sr_step = 5'sd0;
     sr_sum  = (sr_acc + sr_step > 5'sd15) ? 5'sd15 : (sr_acc + sr_step < -5'sd15) ? -5'sd15 : sr_acc + sr_step;
@@ -479,7 +452,6 @@ module tinrail_ctrl #(
       q_n       <= '0;
       q_trip    <= '0;
       coarse_up <= 1'b0;
-      c_last    <= 4'd0;
       coarse_size <= 4'(COARSE_STEP);
       calm      <= 6'd63;
       kick      <= '0;
@@ -513,7 +485,6 @@ module tinrail_ctrl #(
       starting  <= 1'b1;
       flagged   <= 1'b0;
       start_long <= 1'b0;
-      pinned    <= 1'b0;
       start_rate <= 4'd1;
       start_tick <= 3'd0;
       start_count <= 8'(START);
@@ -529,7 +500,6 @@ module tinrail_ctrl #(
       q_n       <= q_n_d;
       q_trip    <= q_trip_d;
       coarse_up <= coarse_up_d;
-      c_last    <= c_last_d;
       coarse_size <= coarse_size_d;
       calm      <= calm_d;
       kick      <= kick_d;
@@ -563,7 +533,6 @@ module tinrail_ctrl #(
       starting  <= starting_d;
       flagged   <= flagged_d;
       start_long <= start_long_d;
-      pinned    <= pinned_d;
       start_rate <= start_rate_d;
       start_tick <= start_tick_d;
       start_count <= start_count_d;

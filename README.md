@@ -37,7 +37,8 @@ controller runs through d_cosim, and no layout is extracted yet. Corners: tt
 (1.1 V, 25 C, VDIG 1.2 V), slow (ss, 0.95 V, -40 C, VDIG 1.08 V), fast (ff,
 1.32 V, -40 C, VDIG 1.32 V); each row's own VIN, load and temperature override
 the corner's. That run's pending list was older; `signoff/pending` now holds
-exactly the rows that the run did not meet.
+exactly the rows that the run did not meet, and the load-step overshoot
+(see its row).
 
 | row | limit | figure (schematic, CI run of 2026-12-23, f0ea4be) | verdict |
 |---|---|---|---|
@@ -56,7 +57,7 @@ exactly the rows that the run did not meet.
 | comparator offset, sigma of 30 seeds, tt (project) | <= 1 mV | 0.71 mV | met |
 | tap kick (project) | <= 1 mV | 0.33-0.99 mV | met |
 | decision ready before the capture edge, slow (project) | >= 1 ns | 2.74 ns | met |
-| overshoot after the load step (project) | <= 40 mV | 15.7 (tt), 17.3 (slow), 7.2 mV (fast) | met |
+| overshoot after the load step (project) | <= 40 mV | 37.2 (tt), 50.4 (slow), 46.9 mV (fast): the same run's waves read by the mended measurement, and `signoff sim ... loadstep` on the final commit, the highest point within 1 us of the step (it had taken the highest point after the lowest only, and reported 15.7, 17.3 and 7.2 mV) | open |
 | VOUT p-p from 1 us after the step (project) | <= 12 mV | 4.41 (tt), 2.49 (slow), 0.37 mV (fast) | met |
 
 The real-number model, the controller's logic bench, reset test and flow are
@@ -67,19 +68,22 @@ parts not built.
 
 Ripple condition, 8 µs runs, schematic; VOUT p-p over two ripple periods
 from one period after LOCK. Burst mode on: the CI run above. Burst mode off
-(`make ripple-nlsc`, tt only so far, `signoff sim ... ripple --corner tt --at
-burst=0`, commit 806921a): p-p over the last 2 µs.
+(`make ripple-nlsc`, `signoff sim ... ripple --corner C --at burst=0`; tt on
+commit 806921a, slow and fast on commit d73094b, whose controller is the CI
+run's): p-p over the last 2 µs.
 
 | corner | burst mode on | burst mode off |
 |---|---|---|
 | tt | 7.52 mV | 7.91 mV |
-| slow | 11.75 mV | not run yet |
-| fast | 7.92 mV | not run yet |
+| slow | 11.75 mV | 7.84 mV |
+| fast | 7.92 mV | 8.00 mV |
 
-At tt NLSC buys 0.4 mV. The earlier figures of 21-28 mV came from a VIN
-source that was a sawtooth with a 50 mV step, not the triangle
-(doc/failures.md). The locked 6 to 0.2 mA load fall at tt (`make fall-tt`)
-did not run its case: LOCK was still low at 6 mA when the load fell at 5 µs.
+NLSC buys 0.4 mV at tt and 0.1 mV at fast; at slow, where it is meant to
+help most, burst mode gives 3.9 mV more ripple than the loop law alone. The earlier figures of 21-28 mV
+came from a VIN source that was a sawtooth with a 50 mV step, not the
+triangle (doc/failures.md). The locked 6 to 0.2 mA load fall at tt (`make
+fall-tt`) did not run its case on commit f0ea4be: LOCK was still low at 6 mA
+when the load fell at 5 µs.
 
 ## Ports
 

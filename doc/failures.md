@@ -183,9 +183,25 @@ switch line and both thresholds showed the real causes:
 | the same, and no start reload after a run that held the count at an end | 1.19 µs, 13.5 mV | not settled, 57.2 mV |
 | the same, and coarse steps a quarter as large on the full-width units, an upward coarse run reloading two of its steps lower (three in the kept form, next section) | 1.19 µs, 13.5 mV | 1.66 µs, 10.8 mV |
 
-The last is kept. A fourth law, the normal hold-off in the start window until
-a run has lasted six clocks, was tried on the controller bench only: it
-overshot 51 mV at tt with a 0.7 µs ramp and 0.2 mA, so it is not in.
+A fourth law, the normal hold-off in the start window until a run has
+lasted six clocks, was tried on the controller bench only: it overshot 51 mV
+at tt with a 0.7 µs ramp and 0.2 mA.
+
+The third row met both start-up rows at every corner in those runs (slow
+1.29/1.28 µs, 2.6/0.0 mV; fast 0.94/1.95 µs, 7.3/15.1 mV), and was committed
+with the three-step reload of the next section (commit cb107ef). Its whole CI
+run (clean clone, empty HOME) failed, so it is not on main; it waits on the
+branch `start`:
+- ripple at slow: LOCK never rose in the 8 µs run, so no locked p-p;
+- startup_time at fast, 10 mA: not settled before the final span;
+- vout_mean: 5 of 36 runs gave no mean; at tt, 10 mA, VIN 1.0 V the recovery
+  from count 0 dipped to 588 mV and swung again to 670 mV at 0.6 µs, because
+  the quartered coarse steps lift the count slowly on the full-width units;
+- `signoff run` took 4219 s of wall time and 33207 CPU-s, over the hour
+  (commit f0ea4be: 3044 s, 23993 CPU-s).
+
+Main keeps the law of commit d73094b. Open (pending `startup_overshoot`,
+`startup_time`).
 
 ## Upper comparator blind in one mismatch sample at VIN 1.0 V
 In mismatch sample 1 at VIN 1.0 V, 10 mA, HI never rose while VOUT_core sat
@@ -430,7 +446,7 @@ The loadstep measurement took the highest point after the lowest one. After
 the 1 to 5 mA step the first coarse run ran past the balance, VOUT rose well
 above its level, and a second, deeper dip followed; the peak between the dips
 was never counted. Read again from the waves of the CI run of 2026-12-23 on
-commit f0ea4be, the overshoot was 37.3 (tt), 50.4 (slow) and 46.9 mV (fast),
+commit f0ea4be, the overshoot was 37.2 (tt), 50.4 (slow) and 46.9 mV (fast),
 against the 15.7, 17.3 and 7.2 mV reported. The controller bench's step case
 had the same flaw (a 49 mV peak at tt, reported as 28.5 mV). Both now take the
 highest point over the whole settling time, and `tests/test_measure.py` has a
@@ -439,16 +455,20 @@ case with a deeper second dip.
 Cause in the design: the first coarse run steps 8 counts a clock, VOUT
 re-enters the window with the count far past the balance, and the reload acts
 about two clocks later; above 48 counts each count is a full-width unit, so a
-coarse step there was 32 quarter units. Coarse steps are now a quarter as large
-on the full-width units, and an upward coarse run reloads below the midpoint
-by some of its steps (`signoff sim ... loadstep`, schematic):
+coarse step there was 32 quarter units. Tried: coarse steps a quarter as large
+on the full-width units, and an upward coarse run reloading below the midpoint
+by some of its steps (`signoff sim ... loadstep`, schematic, branch `start`):
 
 | attempt | tt: undershoot, overshoot, settled p-p | slow | fast |
 |---|---|---|---|
 | two steps below the midpoint | 40.6, 18.5, 2.89 mV | 44.6, 17.7, 1.63 mV | 45.0, 41.4, 0.40 mV |
 | three steps below the midpoint | 40.7, 18.4, 3.44 mV | not run | 41.1, 24.7, 0.38 mV |
 
-The second is kept; CI runs it at every corner (README). Two steps
+In the whole CI run of the second (commit cb107ef) loadstep gave 40.7, 18.4,
+3.44 mV (tt), 44.7, 17.5, 1.26 mV (slow) and 41.1, 24.7, 0.38 mV (fast), but
+that run failed on other rows (previous section), so main keeps the law of
+commit d73094b with the mended measurement, and the overshoot row is open
+there (pending `loadstep_overshoot`). Two steps
 subtracted on downward runs as well left VOUT up to 44 mV high for 2 µs after
 the locked 6 to 0.2 mA fall at ss and ff, so downward runs keep the plain
 midpoint.
@@ -461,3 +481,12 @@ is 350 ns, so its drift test saw a moving VOUT and gave no mean; the same run
 at tt, 0.2 mA, 1.32 V rose through the window over 0.8 µs. At 10 mA and VIN
 1.32 V that run printed VOUT p-p of 11-21 mV (tt) and 22-37 mV (slow) over the
 span; no row limits it. Open (pending `vout_mean`).
+
+## Burst mode adds ripple at slow
+With burst mode off the ripple condition gave 7.84 mV at slow and 8.00 mV at
+fast (`signoff sim ... ripple --corner slow|fast --at burst=0`, commit
+d73094b, schematic), against 11.75 and 7.92 mV locked with burst mode on in the
+CI run of f0ea4be (tt: 7.91 against 7.52 mV). At slow the locked segment adds
+ripple instead of cancelling it; the re-timing misses of the controller bench
+(pending `nlsc_resync`) are the likely cause, not yet shown. Open (stretch row
+`ripple_stretch`, pending `nlsc_resync`).
