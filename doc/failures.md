@@ -188,8 +188,9 @@ lasted six clocks, was tried on the controller bench only: it overshot 51 mV
 at tt with a 0.7 µs ramp and 0.2 mA.
 
 The third row met both start-up rows at every corner in those runs (slow
-1.29/1.28 µs, 2.6/0.0 mV; fast 0.94/1.95 µs, 7.3/15.1 mV), and was committed
-with the three-step reload of the next section (commit cb107ef). Its whole CI
+1.29/1.28 µs, 2.6/0.0 mV; fast 0.94/1.95 µs, 7.3/15.1 mV; `signoff sim ...
+startup --corner slow|fast`, with the two-step reload), and was committed with
+the three-step reload of the next section (commit cb107ef). Its whole CI
 run (clean clone, empty HOME) failed, so it is not on main; it waits on the
 branch `start`:
 - ripple at slow: LOCK never rose in the 8 µs run, so no locked p-p;
