@@ -2,15 +2,16 @@
 
 SHELL      := /bin/bash
 BUILD      := build
-RTL        := rtl/tinrail_ctrl.sv
+RTL        := rtl/ctrl_pkg.sv rtl/ctrl_loop.sv rtl/ctrl_burst.sv rtl/tinrail_ctrl.sv
 COSIM_SO   := $(BUILD)/rtl/tinrail_cosim.so
 CORNERS    := ss tt ff
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS       ?= $(shell nproc)
 PYTHON     ?= python3
+PYTHON_EXE ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: all rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending check sim sim-cost ripple-nlsc fall-tt clean
+.PHONY: all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending check sim sim-cost ripple-nlsc fall-tt clean
 
 all: rtl netlists-check
 
@@ -21,8 +22,26 @@ rtl: $(COSIM_SO)
 $(COSIM_SO): rtl/tinrail_cosim.v $(RTL)
 	rm -rf $(BUILD)/rtl && mkdir -p $(BUILD)/rtl
 	cp rtl/tinrail_cosim.v $(RTL) $(BUILD)/rtl/
-	cd $(BUILD)/rtl && ngspice vlnggen tinrail_cosim.v tinrail_ctrl.sv > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
+	cd $(BUILD)/rtl && ngspice vlnggen tinrail_cosim.v $(notdir $(RTL)) > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
 	test -f $@
+
+# Switch array layout: the kit's Magic device generators placed and wired by
+# layout/sw_array.tcl, written as GDS for signoff/sw_array.toml
+PDK_ROOT   ?= /opt/pdk
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/sw_array.gds
+
+$(BUILD)/layout/sw_array.gds: layout/sw_array.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sw_array.tcl > magic.log 2>&1 \
+	  || (tail -20 magic.log; exit 1)
+	grep -q '^magic drc count: 0$$' $(BUILD)/layout/magic.log || (grep 'drc count' $(BUILD)/layout/magic.log; exit 1)
+	test -f $@
+
+# Picture of the array for the datasheet, with KLayout's Python module
+layout-png: $(BUILD)/layout/sw_array.gds
+	$(PYTHON_EXE) layout/render.py $< doc/sw_array_layout.png
 
 # Generated netlists: the array's 128 units and the top level's control lines
 netlists:
@@ -64,7 +83,7 @@ test-measure:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # The whole sign-off on every configuration, with its wall and CPU time
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  TIMEFORMAT="signoff run $$config: wall %R s, CPU %U s user + %S s system"; \

@@ -11,6 +11,10 @@ VOUT_TARGET = 0.8
 SETTLE_BAND = 0.01
 RIPPLE_PERIOD = 1e-6
 DRIFT_LIMIT = 5e-3
+RECOVERED_BAND = 15e-3
+SETTLED_SPAN = 0.3e-6
+SETTLED_PP = 1.5e-3
+CYCLE_HYSTERESIS = 1e-3
 
 
 class MeasureError(Exception):
@@ -127,49 +131,90 @@ def crossing(time, values, level, rising, after=None):
 
 
 def ripple(waves):
-    """Lock time, p-p over two periods from one period after LOCK, and the mean error."""
+    """Lock time, VOUT p-p from one period after LOCK to the end, the segment's size, and the mean error.
+
+    The p-p spans the whole time from one ripple period after LOCK to the end of the run,
+    which must hold at least two periods, and there is none when LOCK falls before the end."""
     time = vector(waves, "time")
     vout = vector(waves, "v(vout)")
     lock = vector(waves, "v(lock)")
     level = vector(waves, "v(vdig)")[0] / 2
+    bits = [vector(waves, f"v(xdut.n{index})") for index in range(6)]
     figures, notes = {}, []
+    end = time[-1]
 
     # LOCK must already be high at the first time point to count from there
     t_lock = time[0] if lock[0] >= level else crossing(time, lock, level, rising=True)
     if t_lock is None:
         notes.append("LOCK never rose, so there is no ripple figure")
         # For a run with burst mode off, or one that never locked: p-p over the last two periods
-        end = time[-1]
         figures["vout_pp_unlocked_mv"] = peak_to_peak(time, vout, end - 2 * RIPPLE_PERIOD, end) * 1e3
-    elif t_lock + RIPPLE_PERIOD + 2 * RIPPLE_PERIOD > time[-1]:
-        notes.append(f"LOCK rose at {t_lock * 1e6:.3f} us, too late for two ripple periods after one more")
-        figures["lock_us"] = t_lock * 1e6
     else:
-        start = t_lock + RIPPLE_PERIOD
         figures["lock_us"] = t_lock * 1e6
-        figures["vout_pp_mv"] = peak_to_peak(time, vout, start, start + 2 * RIPPLE_PERIOD) * 1e3
+        start = t_lock + RIPPLE_PERIOD
         t_lost = crossing(time, lock, level, rising=False, after=t_lock)
         if t_lost is not None:
-            notes.append(f"LOCK fell again at {t_lost * 1e6:.3f} us")
+            notes.append(f"LOCK fell again at {t_lost * 1e6:.3f} us, so there is no ripple figure")
+        elif end - start < 2 * RIPPLE_PERIOD:
+            notes.append(f"LOCK rose at {t_lock * 1e6:.3f} us, too late for two ripple periods after one more")
+        else:
+            figures["vout_pp_mv"] = peak_to_peak(time, vout, start, end) * 1e3
+            figures["periods"] = (end - start) / RIPPLE_PERIOD
+            figures["seg_n"] = sum(1 << index for index, bit in enumerate(bits) if bit[-1] >= level)
 
     # Mean over the last two whole ripple periods
-    end = time[-1]
     figures["vout_err_mv"] = abs(mean(time, vout, end - 2 * RIPPLE_PERIOD, end) - VOUT_TARGET) * 1e3
     return figures, notes
 
 
-def regulation(waves, span):
-    """Mean VOUT and its p-p over the last `span` seconds, once settled."""
+def regulation(waves):
+    """Mean VOUT and its p-p over whole limit cycles once recovered, and the overshoot after release.
+
+    The recovery from the release ends when VOUT last leaves 0.8 V +-15 mV, at least 0.3 us
+    before the end. VOUT has then settled when its p-p over the last 0.3 us is within 1.5 mV;
+    otherwise it cycles, a cycle running from one upward crossing of the middle level to the
+    next with 1 mV of hysteresis, and at least two whole cycles are needed."""
     time = vector(waves, "time")
     vout = vector(waves, "v(vout)")
     end = time[-1]
-    moved = drift(time, vout, end - span, end)
-    if abs(moved) > DRIFT_LIMIT:
-        return {}, [f"VOUT still moves by {moved * 1e3:.1f} mV across the last {span * 1e9:.0f} ns, so there is no mean"]
-    return {
-        "vout_mean_v": mean(time, vout, end - span, end),
-        "vout_pp_mv": peak_to_peak(time, vout, end - span, end) * 1e3,
-    }, []
+    figures, notes = {}, []
+    figures["overshoot_mv"] = max(0.0, max(vout) - VOUT_TARGET) * 1e3
+
+    t_start = time[0]
+    for index, (t, v) in enumerate(zip(time, vout)):
+        if abs(v - VOUT_TARGET) > RECOVERED_BAND:
+            t_start = time[min(index + 1, len(time) - 1)]
+    if end - t_start < SETTLED_SPAN:
+        notes.append(f"VOUT was last {RECOVERED_BAND * 1e3:.0f} mV off 0.8 V {(end - t_start) * 1e9:.0f} ns "
+                     "before the end, too late for a mean")
+        return figures, notes
+    if peak_to_peak(time, vout, end - SETTLED_SPAN, end) <= SETTLED_PP:
+        figures["cycles"] = 0
+        figures["vout_mean_v"] = mean(time, vout, end - SETTLED_SPAN, end)
+        figures["vout_pp_mv"] = peak_to_peak(time, vout, end - SETTLED_SPAN, end) * 1e3
+        notes.append(f"VOUT settled over the last {SETTLED_SPAN * 1e9:.0f} ns")
+        return figures, notes
+    low = minimum(time, vout, t_start, end)
+    high = maximum(time, vout, t_start, end)
+
+    # Upward crossings of the middle level, each after a dip below it by the hysteresis
+    middle = (low + high) / 2
+    starts, armed = [], False
+    for t, v in zip(time, vout):
+        if t < t_start:
+            continue
+        if v < middle - CYCLE_HYSTERESIS / 2:
+            armed = True
+        elif armed and v > middle + CYCLE_HYSTERESIS / 2:
+            starts.append(t)
+            armed = False
+    if len(starts) < 3:
+        notes.append(f"{max(0, len(starts) - 1)} whole limit cycles after the recovery, fewer than two, so there is no mean")
+        return figures, notes
+    figures["cycles"] = len(starts) - 1
+    figures["vout_mean_v"] = mean(time, vout, starts[0], starts[-1])
+    figures["vout_pp_mv"] = peak_to_peak(time, vout, starts[0], starts[-1]) * 1e3
+    return figures, notes
 
 
 def dropout(waves, span):
@@ -317,7 +362,7 @@ def fall(waves, band, within):
 
 BENCHES = {
     "ripple": lambda waves: ripple(waves),
-    "regulation": lambda waves: regulation(waves, 0.35e-6),
+    "regulation": lambda waves: regulation(waves),
     "dropout": lambda waves: dropout(waves, 0.5e-6),
     "loadstep": lambda waves: loadstep(waves, 0.3e-6, 1.0e-6),
     "startup": lambda waves: startup(waves, 0.3e-6),

@@ -13,7 +13,7 @@ BLOAD vout 0 I={iload}*min(1, max(0, (time-60n)/100n))*min(1, max(V(vout), 0)/0.
 .ic v(vout)=0.8 v(vout_core)=0.8 v(xdut.vref_h)=0.803 v(xdut.vref_l)=0.797 v(xdut.xpor.dly)={0.48*vdd}
 
 .save v(vout)
-.tran 1n 1.3u
+.tran 1n 1.6u
 
 .control
 run

@@ -3,15 +3,15 @@
 .include board.sp
 .include ripple_input.sp
 
-.save v(vout) v(lock) v(vdig)
-.tran 1n 8u
+.save v(vout) v(lock) v(vdig) v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5)
+.tran 1n 6.5u
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata waves.txt v(vout) v(lock) v(vdig)
+wrdata waves.txt v(vout) v(lock) v(vdig) v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5)
 .endc
 
 .end

@@ -73,7 +73,8 @@ def main():
         "",
         "* controller, synthesisable SystemVerilog through Verilator",
     ]
-    outputs = bracket(["d_lock"] + digital_sw + ["d_pad"])
+    segment = [f"d_n{index}" for index in reversed(range(6))]
+    outputs = bracket(["d_lock"] + segment + digital_sw)
     lines += wrap(["[d_burst_en", "d_lo", "d_hi", "d_rst_n", "d_clk]"] + outputs, "ACTRL")
     lines += [
         "+ ctrl",
@@ -82,6 +83,11 @@ def main():
         "* controller outputs at VDIG levels",
     ]
     lines += wrap(bracket(["d_lock"] + digital_sw) + bracket(["LOCK"] + driven) + ["bridge_out"], "AOUT")
+    lines += [
+        "",
+        "* burst segment's size, N5..N0, for the benches; the macro does not bring it out",
+    ]
+    lines += wrap(bracket(segment) + bracket([f"N{index}" for index in reversed(range(6))]) + ["bridge_out"], "AOUT_N")
     lines += [
         ".model bridge_out dac_bridge out_low=0 out_high={vdig} t_rise=100p t_fall=100p",
         "",

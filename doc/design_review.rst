@@ -60,7 +60,7 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - Coarse mode after a run of same-side decisions, cleared by the first
        decision inside; the count reloads at the midpoint when a coarse run
        ends (S4). The overshoot after the dip still reaches 37-50 mV on
-       transistors and about 50 mV on the model plant at tt and ff (open).
+       transistors and about 50 mV on the controller bench's plant at tt and ff (open).
      - ``loadstep``; controller bench, the step at each detector phase.
    * - R6
      - With 2 mV comparator offset the window spread puts about a quarter of
@@ -139,7 +139,7 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
        and present values; a planted bug without the reload fails the
        recovery case at 2 mA. At 10 mA, with the load on during a 40 ns
        reset, the start window's law runs and VOUT comes back 46-59 mV high
-       on the model plant (listed miss).
+       on the controller bench's plant (listed miss).
      - Controller bench, recovery from count 0 at 2 and 10 mA (at most
        40 mV); ``loadstep`` prints ``overshoot_mv`` and ``settled_pp_mv``
        (project rows ``loadstep_overshoot``, ``loadstep_settled``).
@@ -221,7 +221,7 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
        settles near 1.0 V.
      - blocks
      - A coarse run, or HI with no integral count left, ends burst mode and
-       clears the segment and LOCK. Fixed on the model plant at ss and ff; at
+       clears the segment and LOCK. Fixed on the controller bench's plant at ss and ff; at
        tt the case never locks at 6 mA (listed miss), and on transistors at
        tt LOCK was still low when the load fell at 5 us (``make fall-tt``,
        schematic), so the case has not run there.
@@ -233,7 +233,7 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
      - blocks
      - Every turning point of the whole count re-times the segment while
        locked, and a residual of 3 empties it. Still open: the asynchronous,
-       0.96 MHz and ripple-stop cases miss on the model plant (listed).
+       0.96 MHz and ripple-stop cases miss on the controller bench's plant (listed).
      - Controller bench, asynchronous ripple, frequency change and stop.
    * - S4
      - A coarse run ends with a large surplus and starts a growing
@@ -260,3 +260,137 @@ of a binding row), *hazard* (silicon behaviour outside the rows), *flow*
        1 mV of either polarity (``cmp_ready`` 2.77 ns against 1 ns). The
        flow's input delay for HI and LO waits for the flow (not built).
      - ``cmp`` at slow.
+
+Review of the corners and of the loop law on the fine segment
+--------------------------------------------------------------
+
+G1-G15 come from the review of the landed design at its corners and of the
+revised plan. L1-L8 come from one reviewer who had no part in the loop law on
+the fine segment and read ``rtl/`` against the plan, ran the controller bench
+at the three plants with cases of its own, and synthesised the controller with
+yosys and OpenSTA on the slow corner's cells (generic mapping, not the stock
+flow). The S5 row above no longer holds as written: HI and LO now select one of
+three precomputed next states at the capturing edge (L1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - G1
+     - Burst mode bought 0.4 mV at tt and cost 3.9 mV at slow; re-timing at
+       the whole count's turning points cannot tell the segment's phase
+       error from the ripple's.
+     - blocks (stretch)
+     - Corrections once a ramp from the count, kick and segment together,
+       summed over the ramp's halves: the halves' difference sets the size,
+       the rising ramp's mean less the falling one's the phase, two
+       corrections of one sense trim the period. LOCK is now held at every
+       plant, and the period follows 0.933, 0.96 and 1.04 MHz; the ripple
+       gain is still nil (listed misses, pending ``nlsc_gain``).
+     - Controller bench ripple and resynchronisation cases; ``ripple`` at
+       every corner; ``make ripple-nlsc``.
+   * - G2, G11
+     - The ripple figure spanned two periods only, and judged time after
+       LOCK fell as locked.
+     - flow
+     - The figure spans the whole time from one period after LOCK to the
+       end, at least two periods, and there is none when LOCK falls before
+       the end; ripple runs last 6.5 us. The deck prints ``seg_n``.
+     - ``tests/test_measure.py`` (Ripple); ``ripple``.
+   * - G3
+     - Above count 48 the loop stepped full-width units: start-up at 10 mA,
+       load-step overshoot and 20-37 mV limit cycles at 10 mA.
+     - blocks
+     - The loop law acts on a fine count at every load; the coarse count
+       moves by one as the fine count leaves its band 10-30.
+     - ``startup``, ``loadstep``, ``regulation`` (``regulation_pp``).
+   * - G6
+     - A fine unit carried 1.7 units of ripple at fast, below the N = 3 that
+       the thirds need.
+     - blocks
+     - Fine units half as wide (0.7 um): 0.097 mA at fast, 1.1 V, VSD 0.3 V;
+       the ripple spans 4.2 (ff), 5.7 (tt) and 6.6 (ss) fine units.
+     - ``array``; controller bench header.
+   * - G7, G13
+     - At fast, 0.2 mA, 1.32 V the loop cycles slower than the span the
+       mean was taken over.
+     - blocks
+     - Mean and p-p over whole limit cycles (at least two, counted), or over
+       the last 0.3 us once settled within 1.5 mV.
+     - ``tests/test_measure.py`` (Regulation); ``regulation``.
+   * - G9
+     - A coarse run of 8 fine units a clock cannot recover from count 0
+       into 10 mA at slow, 1.0 V before 0.74 us.
+     - margin
+     - Coarse runs step the coarse count, one unit a clock doubling to two,
+       and reload at the excursion's mean. Recovery into 10 mA at 0.95 and
+       1.0 V takes 0.50-0.89 us on the controller bench's plant (listed misses).
+     - Controller bench recovery cases; ``regulation`` at 10 mA.
+   * - G4, G8, G14, G15, G5, G10, G12
+     - Level shift, crossbar current, comparator crossings, CPU time, and
+       re-timing against a drifting ripple.
+     - as listed
+     - ``level_up`` is drawn and benched but not yet in the top level
+       (G4); the crossings, the comparator at the hot crossings and the CPU
+       budget are open (pending ``crossings``, ``cpu_budget``); G12's
+       correction is the one of G1.
+     - ``level_up`` bench; ``make crossings`` (not built).
+   * - L1
+     - The one-clock next state, synthesised, takes 55 (fast) to 131 ns
+       (slow) against 10 ns: the reload's and the burst corrections'
+       dividers and the decode lie in one path, and HI to a flip-flop takes
+       15.6 ns where about 2 ns are left.
+     - blocks (flow rows)
+     - Open (pending ``ctrl_timing``): divisions out of the one-clock path
+       (a serial divider over the ramp, a reciprocal table for the
+       excursion's mean), the three candidates kept in separate hierarchy,
+       HI and LO constrained with their resolve and level-shift delay.
+     - The flow's slack rows at slow and fast (not built).
+   * - L2
+     - The excursion record overflowed after a full load release (10 to
+       0.2 mA): the 16-bit sum wrapped, the reload put the count at 527 and
+       VOUT cycled up to 1.097 V for 12 us.
+     - blocks (hazard)
+     - The sum is 22 bits and the clock count 10 bits.
+     - Reviewer's release case (not yet in the bench).
+   * - L3
+     - On a ramp of odd length the second half summed one sample more, so
+       the size estimate was off by about 4 x level / length.
+     - margin
+     - An odd ramp leaves its middle clock out of both halves.
+     - Controller bench ripple cases.
+   * - L4
+     - The bench's own checks failed at the reviewed commit and
+       ``make lint`` stopped on four warnings.
+     - flow
+     - Misses listed with their reasons, lint clean.
+     - ``make ctrl-bench lint``.
+   * - L5
+     - A full load release (10 to 0.2 mA) overshoots 58-134 mV, which then
+       decays at the light load's rate.
+     - hazard
+     - Open: no row covers it; a faster downward run is the likely fix.
+     - Not yet in the bench.
+   * - L6
+     - At the ends of the array the quarter step moved the wrong way, and
+       the count change fed to the slew-rate detector ignored the clamps.
+     - hazard
+     - No step at an end of the array; the change is the clipped one.
+     - Controller bench DC and recovery cases.
+   * - L7
+     - A variable assigned only inside a branch made yosys see a loop.
+     - flow
+     - Assigned a default.
+     - ``make lint``; the flow (not built).
+   * - L8
+     - A comparator slower than one clock (the G14 crossing, 13.7 ns)
+       decides only every other clock, and a 1 to 5 mA step then limit-cycles
+       at 62-69 mV p-p on the controller bench's plant.
+     - blocks at that crossing
+     - Rests on G14 (comparator resolve at every crossing), open.
+     - ``cmp`` at slow, 125 C (pending ``crossings``).

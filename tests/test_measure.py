@@ -117,23 +117,52 @@ class Inputs(unittest.TestCase):
 
 
 class Ripple(unittest.TestCase):
-    def waves(self, folder, t_lock, amplitude, offset=0.0, falling_lock=False):
+    def waves(self, folder, t_lock, amplitude, offset=0.0, t_lost=None, segment=5, stop=6e-6):
         def lock(t):
-            high = t >= t_lock
-            return 1.2 * (not high if falling_lock else high)
-        return write(folder, {
+            return 1.2 if t >= t_lock and (t_lost is None or t < t_lost) else 0.0
+        columns = {
             "v(vout)": lambda t: 0.8 + offset + amplitude / 2 * triangle(t, 1e-6),
             "v(lock)": lock,
             "v(vdig)": lambda t: 1.2,
-        }, step=2e-9)
+        }
+        for index in range(6):
+            columns[f"v(xdut.n{index})"] = (lambda bit: lambda t: 1.2 * ((segment >> bit) & 1))(index)
+        return write(folder, columns, step=2e-9, stop=stop)
 
-    def test_known_ripple_and_lock(self):
+    def test_known_ripple_lock_and_segment(self):
         with tempfile.TemporaryDirectory() as folder:
-            code, figures, _ = run("ripple", self.waves(folder, 2.0e-6, 0.010, offset=0.003))
+            code, figures, _ = run("ripple", self.waves(folder, 2.0e-6, 0.010, offset=0.003, segment=6))
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["lock_us"], 2.0, delta=0.003)
         self.assertAlmostEqual(figures["vout_pp_mv"], 10.0, delta=0.05)
+        self.assertAlmostEqual(figures["periods"], 3.0, delta=0.01)
         self.assertAlmostEqual(figures["vout_err_mv"], 3.0, delta=0.05)
+        self.assertEqual(figures["seg_n"], 6)
+
+    def test_segment_bits_are_not_swapped(self):
+        # 0b000011 and 0b110000 read as 3 and 48
+        for segment in (3, 48):
+            with self.subTest(segment=segment), tempfile.TemporaryDirectory() as folder:
+                _, figures, _ = run("ripple", self.waves(folder, 1.0e-6, 0.004, segment=segment))
+                self.assertEqual(figures["seg_n"], segment)
+
+    def test_ripple_counts_the_whole_time_after_lock(self):
+        # An 18 mV bump at 5.5 us, on the triangle's +2 mV top, late in the run, is inside the
+        # figure: 22 mV p-p against the 4 mV of the first two periods alone
+        def vout(t):
+            return 0.8 + 0.002 * triangle(t, 1e-6) + (0.018 if 5.5e-6 < t < 5.6e-6 else 0.0)
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.waves(folder, 1.0e-6, 0.004)
+            lines = path.read_text().splitlines()
+            rows = [lines[0]]
+            for line in lines[1:]:
+                words = line.split()
+                t = float(words[0])
+                words[1] = f"{vout(t):.9e}"
+                rows.append(" ".join(words))
+            path.write_text("\n".join(rows) + "\n")
+            _, figures, _ = run("ripple", path)
+        self.assertAlmostEqual(figures["vout_pp_mv"], 22.0, delta=0.1)
 
     def test_error_below_target_is_positive(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -157,46 +186,76 @@ class Ripple(unittest.TestCase):
         self.assertAlmostEqual(figures["vout_pp_mv"], 4.0, delta=0.05)
 
     def test_late_lock_gives_no_ripple_figure(self):
+        # LOCK at 3.5 us in a 6 us run leaves 1.5 periods after the first one
         with tempfile.TemporaryDirectory() as folder:
-            _, figures, _ = run("ripple", self.waves(folder, 3.5e-6, 0.010))
+            _, figures, text = run("ripple", self.waves(folder, 3.5e-6, 0.010))
         self.assertNotIn("vout_pp_mv", figures)
+        self.assertIn("too late", text)
 
-    def test_falling_lock_is_not_a_lock(self):
-        # LOCK high from the start and falling at 2 us: counted from t = 0, not from the fall
+    def test_lock_that_falls_before_the_end_gives_no_figure(self):
+        # LOCK from 1 us to 5.5 us: the two periods from 2 to 4 us do not count either
         with tempfile.TemporaryDirectory() as folder:
-            _, figures, text = run("ripple", self.waves(folder, 2.0e-6, 0.010, falling_lock=True))
-        self.assertAlmostEqual(figures["lock_us"], 0.0, delta=0.003)
+            _, figures, text = run("ripple", self.waves(folder, 1.0e-6, 0.010, t_lost=5.5e-6))
+        self.assertNotIn("vout_pp_mv", figures)
+        self.assertAlmostEqual(figures["lock_us"], 1.0, delta=0.003)
         self.assertIn("LOCK fell again", text)
+
+    def test_missing_segment_bits_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, {"v(vout)": lambda t: 0.8, "v(lock)": lambda t: 1.2, "v(vdig)": lambda t: 1.2}, stop=4e-6)
+            code, _, text = run("ripple", path)
+        self.assertEqual(code, 1)
+        self.assertIn("xdut.n0", text)
 
 
 class Regulation(unittest.TestCase):
-    def test_mean_and_pp_of_the_last_350_ns(self):
+    def figures(self, vout, stop=2e-6):
         with tempfile.TemporaryDirectory() as folder:
-            path = write(folder, {
-                "v(vout)": lambda t: (0.5 if t < 1.4e-6 else 0.79) + 0.002 * triangle(t, 0.1e-6),
-            }, stop=2e-6)
-            code, figures, _ = run("regulation", path)
+            return run("regulation", write(folder, {"v(vout)": vout}, stop=stop))
+
+    def test_mean_and_pp_over_whole_cycles(self):
+        # Recovery ends at 0.4 us; a 4 mV p-p triangle of 0.3 us around 0.79 V after it
+        code, figures, _ = self.figures(lambda t: (0.70 if t < 0.4e-6 else 0.79) + 0.002 * triangle(t, 0.3e-6))
         self.assertEqual(code, 0)
-        self.assertAlmostEqual(figures["vout_mean_v"], 0.79, delta=1e-5)
+        self.assertEqual(figures["cycles"], 4)
+        self.assertAlmostEqual(figures["vout_mean_v"], 0.79, delta=2e-5)
         self.assertAlmostEqual(figures["vout_pp_mv"], 4.0, delta=0.05)
 
+    def test_an_asymmetric_cycle_has_its_own_mean(self):
+        # 100 ns at +4 mV and 300 ns at -2 mV: the mean over whole cycles is 0.8 V - 0.5 mV
+        code, figures, _ = self.figures(lambda t: 0.8 + (0.004 if (t % 400e-9) < 100e-9 else -0.002))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["vout_mean_v"], 0.7995, delta=2e-5)
+        self.assertAlmostEqual(figures["vout_pp_mv"], 6.0, delta=0.05)
 
-    def test_drift_in_either_direction_gives_no_mean(self):
-        for slope in (+40e3, -40e3):
-            with self.subTest(slope=slope), tempfile.TemporaryDirectory() as folder:
-                path = write(folder, {"v(vout)": lambda t: 0.8 + slope * (t - 1.5e-6)}, stop=2e-6)
-                code, figures, text = run("regulation", path)
-                self.assertEqual(code, 0)
-                self.assertEqual(figures, {})
-                self.assertIn("still moves", text)
+    def test_settled_output(self):
+        code, figures, text = self.figures(lambda t: 0.8 - 0.05 * max(0.0, 1 - t / 0.3e-6) + 0.0003 * triangle(t, 0.1e-6))
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["cycles"], 0)
+        self.assertAlmostEqual(figures["vout_mean_v"], 0.8, delta=2e-4)
+        self.assertIn("settled", text)
 
-    def test_limit_cycle_is_not_drift(self):
-        # 8 mV p-p square limit cycle of 100 ns: halves of 175 ns differ by well under 5 mV
-        with tempfile.TemporaryDirectory() as folder:
-            path = write(folder, {"v(vout)": lambda t: 0.8 + 0.004 * (1 if (t % 100e-9) < 50e-9 else -1)}, stop=2e-6)
-            _, figures, _ = run("regulation", path)
-        self.assertAlmostEqual(figures["vout_mean_v"], 0.8, delta=1e-3)
-        self.assertAlmostEqual(figures["vout_pp_mv"], 8.0, delta=0.05)
+    def test_fewer_than_two_cycles_gives_no_mean(self):
+        # One 0.8 us cycle of 8 mV p-p in the 1.6 us after the recovery
+        code, figures, text = self.figures(lambda t: 0.8 + 0.004 * triangle(t, 0.8e-6) if t > 0.4e-6 else 0.7)
+        self.assertEqual(code, 0)
+        self.assertNotIn("vout_mean_v", figures)
+        self.assertIn("fewer than two", text)
+
+    def test_late_recovery_gives_no_mean(self):
+        code, figures, text = self.figures(lambda t: 0.7 if t < 1.8e-6 else 0.8)
+        self.assertEqual(code, 0)
+        self.assertNotIn("vout_mean_v", figures)
+        self.assertIn("too late", text)
+
+    def test_overshoot_above_and_below(self):
+        # 30 mV above at 0.2 us, 50 mV below at 0.5 us: only the rise counts as overshoot
+        bump = lambda t: 0.8 + 0.030 * max(0.0, 1 - abs(t - 0.2e-6) / 0.05e-6) - 0.050 * max(0.0, 1 - abs(t - 0.5e-6) / 0.05e-6)
+        code, figures, _ = self.figures(bump)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["overshoot_mv"], 30.0, delta=0.1)
+        code, figures, _ = self.figures(lambda t: 0.8 - (bump(t) - 0.8))
+        self.assertAlmostEqual(figures["overshoot_mv"], 50.0, delta=0.1)
 
 
 class Dropout(unittest.TestCase):

@@ -21,69 +21,117 @@ Converters", IEEE Transactions on Power Electronics, 2020, section II).
        |                          VDIG present)        |
        |                               | RST_N         v
        |                  tinrail_ctrl (SystemVerilog, d_cosim with Verilator, on VDIG)
-       |                  loop law, slew-rate detector, NLSC burst
+       |                  loop law on the fine count, slew-rate detector, NLSC burst
        |                               | SW[127:0] (thermometer, 1 = on), LOCK
        v                               v
-    sw_array: 48 fine + 80 coarse sw_unit (PMOS + one-inverter gate buffer on VIN) --> VOUT
+    sw_array: 48 fine (0.7 um) + 80 coarse (5.6 um) sw_unit (PMOS + one-inverter gate buffer) --> VOUT
                                                            4.7 nF + 50 mOhm, load 0.2-10 mA
 ```
 
 ## Results
 
-From the last CI run (`.ci/run` on a clean clone with an empty HOME,
-2026-12-23, commit f0ea4be, `signoff run signoff/tinrail.toml`), on the
-schematic: every block is transistors with estimated wire loads, the
-controller runs through d_cosim, and no layout is extracted yet. Corners: tt
-(1.1 V, 25 C, VDIG 1.2 V), slow (ss, 0.95 V, -40 C, VDIG 1.08 V), fast (ff,
-1.32 V, -40 C, VDIG 1.32 V); each row's own VIN, load and temperature override
-the corner's. That run's pending list was older; `signoff/pending` now holds
-exactly the rows that the run did not meet, and the load-step overshoot
-(see its row).
+From `signoff run signoff/tinrail.toml` on the circuits, controller and benches
+of commit 7d33a69 (2026-12-24, 8 cores, 4508 s of wall time and 35,030 CPU-s),
+on the schematic: every block is transistors with estimated wire loads, the
+controller runs through d_cosim, and the top level simulates the schematic
+array (the drawn one is signed off alone, below). Corners: tt (1.1 V, 25 C,
+VDIG 1.2 V), slow (ss, 0.95 V, -40 C, VDIG 1.08 V), fast (ff, 1.32 V, -40 C,
+VDIG 1.32 V); each row's own VIN, load and temperature override the corner's.
+The CI run on the landed commit repeats them; `signoff/pending` holds what it
+does not meet.
 
-| row | limit | figure (schematic, CI run of 2026-12-23, f0ea4be) | verdict |
+| row | limit | figure (schematic, run above) | verdict |
 |---|---|---|---|
-| ripple after lock, 2 mA, 50 mV at 1 MHz | <= 12 mV | tt 7.52 mV (LOCK 3.29 us), slow 11.75 mV (LOCK 4.80 us, lost at 6.76 us), fast 7.92 mV (LOCK 4.02 us) | met |
-| ripple stretch | <= 6 mV | 7.52-11.75 mV | missed (stretch) |
-| mean VOUT error, ripple condition (function, function_tt) | <= 25 mV | 1.84-2.32 mV at the three corners | met |
-| dropout, VIN 0.95 V, 10 mA, slow | >= 0.78 V | 0.7889 V (-40 C), 0.7909 V (125 C) | met |
-| undershoot, 1 to 5 mA | <= 80 mV | 43.3 (tt), 54.3 (slow), 33.2 mV (fast) | met |
-| mean VOUT, 0.2-10 mA, VIN 1.0-1.32 V, 3 mismatch samples | 0.775-0.825 V | 35 of 36 runs 0.7876-0.8043 V; fast, 0.2 mA, 1.32 V, sample 2 still moving, no figure | open |
-| start-up settling | <= 2 us | tt 1.56 us / not settled (0.2 / 10 mA), slow 1.22 / 1.28 us, fast 0.89 us / not settled | open |
-| start-up overshoot | <= 40 mV | tt 24.3 / 57.2 mV, slow 0.2 / 0.0 mV, fast 7.0 / 24.8 mV | open at tt, 10 mA |
-| quiescent current, 0.2 mA, tt | <= 60 uA | 29.83 uA | met |
+| ripple after lock, 2 mA, 50 mV at 1 MHz | <= 12 mV | 7.41 (tt), 7.44 (slow), 7.45 mV (fast), LOCK at 2.36-2.40 us and held to the end | met |
+| ripple stretch | <= 6 mV | 7.41-7.45 mV | missed (stretch) |
+| mean VOUT error, ripple condition (function, function_tt) | <= 25 mV | 1.63-2.08 mV | met |
+| dropout, VIN 0.95 V, 10 mA, slow | >= 0.78 V | 0.7875 V (-40 C), 0.7886 V (125 C) | met |
+| undershoot, 1 to 5 mA | <= 80 mV | 35.1 (tt), 53.7 (slow), 30.0 mV (fast) | met |
+| mean VOUT, 0.2-10 mA, VIN 1.0-1.32 V, 3 mismatch samples | 0.775-0.825 V | 25 of 36 runs 0.7852-0.8040 V; 11 give fewer than two whole limit cycles in the 1.6 us run (10 of them at 0.2 mA) | open |
+| start-up settling | <= 2 us | 1.01 / 1.07 (tt), 1.26 / 1.66 (slow), 1.02 / 0.85 us (fast) at 0.2 / 10 mA | met |
+| start-up overshoot | <= 40 mV | 0.35 / 0.06 (tt), 0.21 / 6.65 (slow), 0.90 / 0.86 mV (fast) | met |
+| quiescent current, 0.2 mA, tt | <= 60 uA | 29.52 uA | met |
 | comparator resolve, slow, 0.95 V | <= 5 ns | 2.26 ns | met |
 | POR release, -40 and 125 C | 0.70-0.93 V | 0.860-0.883 V | met |
-| comparators' VIN current, both halves, tt (project) | <= 30 uA | 28.99 uA | met |
-| comparator offset, sigma of 30 seeds, tt (project) | <= 1 mV | 0.71 mV | met |
+| comparators' VIN current (project) | <= 30 uA | 28.99 uA | met |
+| comparator offset sigma, 30 seeds (project) | <= 1 mV | 0.71 mV | met |
 | tap kick (project) | <= 1 mV | 0.33-0.99 mV | met |
 | decision ready before the capture edge, slow (project) | >= 1 ns | 2.74 ns | met |
-| overshoot after the load step (project) | <= 40 mV | 37.2 (tt), 50.4 (slow), 46.9 mV (fast): the same run's waves read by the mended measurement, and `signoff sim ... loadstep` on the final commit, the highest point within 1 us of the step (it had taken the highest point after the lowest only, and reported 15.7, 17.3 and 7.2 mV) | open |
-| VOUT p-p from 1 us after the step (project) | <= 12 mV | 4.41 (tt), 2.49 (slow), 0.37 mV (fast) | met |
+| overshoot after the load step (project) | <= 40 mV | 11.1 (tt), 7.7 (slow), 0 mV (fast) | met |
+| VOUT p-p from 1 us after the step (project) | <= 12 mV | 1.08 (tt), 0.23 (slow), 1.23 mV (fast) | met |
+| VOUT p-p over whole limit cycles, the 36 runs of the mean (project) | <= 12 mV | 0.005-5.12 mV in the 25 runs with a figure | open |
+| overshoot after the release at count 0, the same runs (project) | <= 40 mV | 0.002-28.0 mV, worst at tt, 10 mA, 1.32 V | met |
 
-The real-number model, the controller's logic bench, reset test and flow are
-not built yet; their rows stand in `signoff/pending`, which CI prints with the
-parts not built.
+The level shifter `level_up` has its own rows (delay at slow with VIN 0.95 V
+and VDIG 1.32 V, static current at the crossed supplies); it is not yet in the
+top level. The real-number model, the controller's logic bench, reset test and
+flow are not built yet; their rows stand in `signoff/pending`, which CI prints
+with the parts not built.
 
 ### What NLSC buys
 
-Ripple condition, 8 µs runs, schematic; VOUT p-p over two ripple periods
-from one period after LOCK. Burst mode on: the CI run above. Burst mode off
-(`make ripple-nlsc`, `signoff sim ... ripple --corner C --at burst=0`; tt on
-commit 806921a, slow and fast on commit d73094b, whose controller is the CI
-run's): p-p over the last 2 µs.
+Nothing yet. Burst mode locks at 2.36-2.40 us at every corner and holds LOCK
+to the end of the run, and on the controller bench's plant it follows
+0.933, 0.96 and 1.04 MHz ripple in period, but its segment's size and phase do
+not converge closely enough to keep VOUT off the thresholds: on that plant
+burst on against off gives 7.36/7.43 (ss), 7.40/7.26 (tt) and 7.12/7.18 mV
+(ff) (`make ctrl-bench` in the clean-clone CI of commit 8e11c85, RTL on the
+tabulated plant, not transistors). The transistor runs with BURST_EN = 0 (`make ripple-nlsc`) have not been
+run on this controller. With the segment right, which the plant showed once
+at tt, VOUT held within 2 mV for a period (doc/failures.md).
 
-| corner | burst mode on | burst mode off |
-|---|---|---|
-| tt | 7.52 mV | 7.91 mV |
-| slow | 11.75 mV | 7.84 mV |
-| fast | 7.92 mV | 8.00 mV |
+## Controller
 
-NLSC buys 0.4 mV at tt and 0.1 mV at fast; at slow, where it is meant to
-help most, burst mode gives 3.9 mV more ripple than the loop law alone. The earlier figures of 21-28 mV
-came from a VIN source that was a sawtooth with a 50 mV step, not the
-triangle (doc/failures.md). The locked 6 to 0.2 mA load fall at tt (`make
-fall-tt`) did not run its case on commit f0ea4be: LOCK was still low at 6 mA
-when the load fell at 5 µs.
+The comparators decide on CLK's falling edge and their latches hold the
+decision. The controller computes its next state for each of the three
+decisions (below, inside, above) during the clock, and the latched HI and LO
+pick one at the rising edge, 5 ns after the decision, so the array moves about
+5.5 ns after it. The count is a coarse count (80 units of 5.6 um) and a fine
+count (48 units of 0.7 um, 7.85 of them to a coarse unit over corners).
+
+| mode | what it does |
+|---|---|
+| loop law | on the fine count at every load: the first decision of an excursion steps it by a quarter unit (after an excursion of the other side, or a long stay inside) or a whole one, and adds a kick of 6 units while VOUT is outside; then a step every 3 clocks. When the fine count leaves 10-30, the coarse count moves by one and the fine count by 8 the other way. Quarter units ride on one more fine unit for that share of the clocks. |
+| coarse run | after 5 same-side decisions (9 while locked): one coarse unit a clock, doubling after 4 clocks to two. It ends at the first decision of the other side or inside, and the count reloads at the array's mean level over the whole excursion, since VOUT is then back at the threshold it left; the last clock's unseen charge is given back over 4 clocks. |
+| start | the latches clear to "below"; until VOUT first meets the ramping soft-start target, no coarse run and steps of 1 fine unit a clock doubling to 4; at that first crossing the count is halved, since VOUT meets the target with about twice its slope; then the loop law, runs included, within the 200-clock start window. |
+| slew-rate detector | the loop law's count change in quarter units over 8 clocks, every clock counted; above K = 10 it flags a transient. Four quiet intervals start learning. |
+| burst mode (NLSC) | turning points of the count, timed at the middle of their dwell, give the input ripple's half periods and swing; LOCK comes at the fourth turning point, and a segment of N fine units then ramps up over T_F and down over T_R with intervals weighted 2/3, 1 and 4/3, fast near VIN's minimum (the reference paper, section II-C). Once a ramp, the count, kick and segment together, summed over the ramp's halves, correct N and the ramp's timing, and trim the learned times. Burst mode ends on two flagged intervals in a row, a coarse run, HI with nothing on, BURST_EN low, or a segment corrected to nothing. |
+
+The controller bench (`make ctrl-bench`) runs the RTL against a plant whose
+unit currents are tabulated from the kit's models by `tb/gen_plant.py`
+(`tests/cases/plant/`), at ss (-40 C), tt and ff (-40 C).
+
+## Switch array layout
+
+![switch array layout](doc/sw_array_layout.png)
+
+`layout/sw_array.tcl` draws `circuits/sw_array.sp` in Magic from the kit's
+device generators (`sg13_lv_pmos`, `sg13_lv_nmos`); `make layout` writes
+`build/layout/sw_array.gds`, and `signoff/sw_array.toml` signs it off alone.
+Each unit is a tile of 8.9 x 4.3 um: a channel of eight Metal2 tracks that
+carry the column's SW lines down to the bottom edge, the one-inverter gate
+buffer, and the power PMOS (coarse 4 x 1.4 um, fine 1 x 0.7 um, L 0.13 um)
+with an n-tap in one n-well. 16 columns by 8 rows; the 48 fine units fill rows
+2-5, columns 2-13, so that fine and coarse units share one centroid. Metal3
+rails (VSS, VOUT, VIN) cross each row, Metal4 straps climb each column,
+Metal5 straps cross each row, and TopMetal1 straps 2.6 um wide (VIN, VOUT)
+climb each column over the whole array; VIN and VOUT are labelled on
+TopMetal1, VSS on Metal4, SW0-SW127 on Metal2 at the bottom edge.
+
+`signoff run signoff/sw_array.toml` on this layout (the clean-clone CI of
+commit 8e11c85, 88 s, extracted layout): SIGNOFF PASS. Area
+5041 um^2 (142.4 x 35.4 um); DRC (the kit's KLayout deck) no violation;
+LVS 384 devices and 131 ports match; 2345 fF of wiring capacitance
+(capacitance only); array_on_resistance 7.34 ohm (-40 C) and 7.88 ohm
+(125 C) at slow, VIN 0.95 V, 10 mA, against 17 ohm: the same as the
+schematic, since no wire resistance is extracted. By hand, with the sheet and
+cut resistances of the kit's Magic extraction (88 mOhm/sq on Metal2-5,
+18 mOhm/sq on TopMetal1, 9 ohm per via cut, 2.2 ohm per TopVia1, 17 ohm per
+contact), the cuts add about 19 ohm in series with each coarse unit (one
+Via2 on each contact column is the largest part, 7.5 ohm), 3% of its
+channel at slow, and the TopMetal1 straps fed from one end about 5 mOhm:
+about 0.2 ohm in all. The planted fault (`tests/faults/vout_strap_no_via.patch`,
+the VOUT rail without its Via3) is caught by LVS.
 
 ## Ports
 
@@ -106,12 +154,13 @@ and the POR holds RST_N low while VDIG is absent.
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `sw_array.sp` and `tinrail.sp` are generated by the scripts beside them |
-| `rtl/` | the controller and its d_cosim wrapper |
-| `tb/` | the controller bench on a behavioural plant |
+| `rtl/` | the controller (`ctrl_pkg.sv` state, `ctrl_loop.sv` loop law, `ctrl_burst.sv` slew-rate detector and burst mode, `tinrail_ctrl.sv` top) and its d_cosim wrapper |
+| `tb/` | the controller bench on a behavioural plant, and `gen_plant.py`, which tabulates the plant's unit currents from the kit |
 | `benches/` | ngspice decks, and `measure.py`, which prints the top-level figures from the waveforms each deck writes |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurements; `tests/cases/` holds their inputs |
-| `doc/` | design review table and design failures |
+| `tests/` | tests of the measurements; `tests/cases/` holds their inputs, `tests/faults/` the planted layout fault |
+| `layout/` | the switch array's Magic Tcl script and the script that draws its picture |
+| `doc/` | design review table, design failures and the layout picture |
 
 ## Building and testing
 
@@ -135,10 +184,12 @@ that it uses, builds from source and calls `make check`.
 | `make ctrl-bench` | controller against the behavioural plant at ss, tt and ff unit currents; cases that fail and stay in are listed in `tests/cases/ctrl_known_misses.txt` |
 | `make ctrl-bugs` | each deliberate test bug in `tests/cases/ctrl_bugs/` applied to a copy of the controller: its named check must fail |
 | `make test-measure` | tests of `benches/measure.py` and `benches/sim_cost.py` |
+| `make layout` | the switch array's GDS in `build/layout/`, with Magic's own DRC count, which must be 0 |
+| `make layout-png` | `doc/sw_array_layout.png` from that GDS, with KLayout's Python module |
 | `make sim` | the ripple deck at tt, and `doc/ripple_tt.png` of VOUT and LOCK |
 | `make sim-cost` | CPU-s per simulated us of the ripple condition at tt |
 | `make ripple-nlsc` | the ripple deck with BURST_EN = 0 at every corner (outside CI), beside CI's burst-mode figures |
-| `make fall-tt` | the locked 6 to 0.2 mA load fall at tt on transistors (outside CI) |
+| `make fall-tt` | the locked 6 to 0.2 mA load fall at tt on transistors (outside CI); on the controller bench's plant burst mode does not lock at 6 mA at ss and tt with the half-width fine units (ff locks, N = 13), so that bench runs the fall from 3 mA as well |
 
 To simulate one bench at one corner while designing:
 `signoff sim signoff/tinrail.toml ripple --corner tt`.
@@ -151,7 +202,12 @@ simulated µs, 187.5 accepted time points per clock, 26.2% of time points
 rejected, 3.18 Newton iterations each, from ngspice's own accounting, with
 gear integration, reltol 1e-3, KLU and chgtol 5e-16.
 
-The whole `signoff run` in the CI run of 2026-12-23 (commit f0ea4be) took
-3044 s of wall time and 23993 CPU-s (user) on 8 cores, and the whole of
-`.ci/run` 3095 s and 24043 CPU-s: within the hour, short of the 30 minutes
-aimed at. Every top-level run at every corner reached its end.
+The whole `signoff run signoff/tinrail.toml` on commit 7d33a69 (2026-12-24,
+8 cores, the machine shared with block work) took 4508 s of wall time and
+35,030 CPU-s: over the 45 minutes budgeted (pending `cpu_budget`). The ripple
+runs are now 6.5 us and the regulation runs 1.6 us; every top-level run
+reached its end. The clean-clone CI of commit 8e11c85 (2026-12-24, the same top-level
+circuits and controller, plus level_up and the layout; empty HOME) took 5334 s and 42,151 CPU-s for the
+tinrail run and 5534 s for the whole `.ci/run`, inside the 120-minute stop but
+not the 45-minute budget. The CI run of 2026-12-23 (commit f0ea4be, the earlier
+controller) had taken 3044 s and 23,993 CPU-s.

@@ -1,8 +1,13 @@
 # Design failures
 
 Each note gives what failed, its cause and its fix. Open failures stand in
-`signoff/pending` with their figures. Figures are schematic, from `signoff sim`
-or `signoff run` at the corner named.
+`signoff/pending` with their figures. Transistor figures are schematic, from
+`signoff sim` or `signoff run` at the corner named. Figures on the controller
+bench's plant (`make ctrl-bench`: the RTL against switch unit currents
+tabulated from the kit's models in `tests/cases/plant/`, with the output
+capacitor and load as equations) come from bench runs on the RTL of each
+attempt; the attempts that were not kept were not committed, so only the kept
+law's figures can be rerun.
 
 ## Top-level runs stopped with "timestep too small"
 The first cut's top-level runs stopped after 0.9-5 µs under loose solver
@@ -93,7 +98,7 @@ soon as VOUT is above their input pairs' threshold, VOUT being then the higher
 input of both, and they hold VOUT there ("above") until the ramping target
 passes it. So the start does not depend on a decision near 0 V, and VOUT
 meets the target well below 0.8 V instead of catching up from 0 V. The
-controller bench runs the same start on its model plant from VOUT = 0 V, with
+controller bench runs the same start on its plant from VOUT = 0 V, with
 the latches cleared and with a clear that failed (`make ctrl-bench`,
 start cases). The soft-start discharge device was weakened to 8 µA at tt
 (the POR's release delay still empties the hold capacitor), so that the 40 ns
@@ -106,7 +111,7 @@ again at 0.2 mA: settled 1.90 µs, 53.5 mV above final (10 mA: 1.34 µs,
 the ramping target until 0.74 V while the count rises one unit per clock, so
 it meets the target with several milliamperes of surplus, and in the start
 window the count comes down one unit per clock. A start window with the
-normal hold-off was tried on the model plant and overshot 56-62 mV at tt.
+normal hold-off was tried on the controller bench's plant and overshot 56-62 mV at tt.
 Open (pending `startup_overshoot`): the start needs a rate that follows the
 ramp, or a reload at the first crossing sized to the ramp's current.
 
@@ -144,7 +149,7 @@ worse in CI (below). The settle
 misses with 1.4 µs ramps are the target's own: it is still more than 10 mV
 from final 2 µs after release. The same law makes the recovery from count 0
 at 10 mA, with the load on during a 40 ns reset, overshoot 46-59 mV on the
-model plant (listed misses `*_recover_10mA`; the planted bug for the reload now
+controller bench's plant (listed misses `*_recover_10mA`; the planted bug for the reload now
 names `tt_recover_2mA`).
 
 In the CI run of 2026-12-23 on commit f0ea4be (the kept law, written as a
@@ -368,7 +373,7 @@ and burst mode waits for the start window. With the 160-clock start window
 and the thresholds starting from 0 V, LOCK rose at 7.50 µs in the 8 µs ripple
 deck at tt (`signoff sim ... ripple --corner tt`, schematic, one run), too
 late for the two measured periods after one more, so the row had no figure;
-the first cut had locked at 3.1-4.1 µs. On the model plant LOCK comes 4.7 µs
+the first cut had locked at 3.1-4.1 µs. On the controller bench's plant LOCK comes 4.7 µs
 after release at tt and 9.8 µs at ss (`make ctrl-bench`).
 
 Attempts, each the 8 µs ripple deck at tt in a scratch copy (`signoff sim
@@ -381,13 +386,13 @@ at final so that the start window is cancelled), LOCK needing 5.0 µs or less:
 | half periods matched within a quarter instead of an eighth | 5.11 µs |
 | LOCK after three half periods (one repeated, the other plausible) | never in 8 µs |
 
-The second came closest, but on the model plant at ss it locked on a wrong
+The second came closest, but on the controller bench's plant at ss it locked on a wrong
 half period (20 clocks) and burst mode then gave 19.6 mV against 7.9 mV, so
 it was not kept.
 
 With the true triangle on VIN (below), LOCK rose at 3.29 µs at tt and 3.35 µs
 at fast, but at 7.80 µs at slow, too late for the deck (`signoff sim ...
-ripple --corner slow`, schematic). On the model plant at ss the cause shows:
+ripple --corner slow`, schematic). On the controller bench's plant at ss the cause shows:
 the count moves only about two fine units per half period, VOUT drifts across
 the window inside each half, and near VIN's minimum it stays below the window
 for six clocks, so a coarse run starts and ends burst mode before the second
@@ -423,7 +428,7 @@ source.
 The first cut dropped the step at the last clock of each 8-clock interval and
 tested |SR| > 4, while hold-off 3 lets at most 4 integral steps fit, so the
 flag never rose and burst mode was entered after any 32 quiet clocks. Counting
-every clock was not enough: on the model plant the integral loop makes at most
+every clock was not enough: on the controller bench's plant the integral loop makes at most
 two net steps in 8 clocks before coarse mode takes over, under a load ramp and
 under the 1 MHz ripple alike. Fix: every clock counts, coarse steps count until
 the flag has risen for that transient, and K = 2. The flag now rises on the
@@ -435,7 +440,7 @@ some plants (listed misses `*_ripple_no_flag`). Open in part.
 Once the segment cancels the ripple, the integral count no longer shows the
 ripple's turning points. The repair re-times the segment at every confirmed
 turning point of the whole count (integral plus segment) and empties it when
-the integral count spans 3 or more in one half period. On the model plant the
+the integral count spans 3 or more in one half period. On the controller bench's plant the
 0.933 MHz, 1 to 0.96 MHz and ripple-stop cases still miss at every plant: at tt
 the 0.933 MHz case learns 101 clocks against 107.2 and a segment top lands
 43.9 clocks from VIN's minimum, and the other two never lock before their
@@ -491,3 +496,117 @@ CI run of f0ea4be (tt: 7.91 against 7.52 mV). At slow the locked segment adds
 ripple instead of cancelling it; the re-timing misses of the controller bench
 (pending `nlsc_resync`) are the likely cause, not yet shown. Open (stretch row
 `ripple_stretch`, pending `nlsc_resync`).
+
+## Switch array layout: first DRC runs
+The first drawn array (`layout/sw_array.tcl`) failed DRC three times. Magic's own
+rules found Metal2 closer than 0.21 µm (M2.b) between each buffer
+transistor's gate pad and its contact stubs: the kit's generator puts a Via1
+and a Metal2 stub on every contact, and on a device under 0.58 µm wide these
+come too close to the gate pad, as the generator's own comment warns; on the
+0.15 µm fine buffers the same stubs also broke Metal1 spacing, Metal1 area
+and Via1 spacing. Fix: the buffers' contacts stay on Metal1 (`viasrc 0
+viadrn 0`) and are wired on Metal1. The kit's KLayout deck then found pSD.k
+(pSD area at least 0.25 µm²) at all 128 substrate taps, drawn 0.36 x 0.36 µm;
+fix: each tap is 0.8 x 0.36 µm. A first cut of the TopMetal1 straps left
+0.17 µm (bottom edge) and 0.27 µm (top edge) of TopMetal1 beyond the TopVia1
+of the array's outer rows, where the straps end (Magic: at least 0.32 µm);
+the vias moved inward, to 0.35 µm from the tile's edges.
+
+## level_up output rose with VDIG while VIN was absent
+The first cut held XA at VDIG with one weak PMOS (W/L 0.15/10 µm) whose gate
+is on VIN. On a 100 ns VDIG ramp from 0 with VIN at 0 and IN floating, OUT rose
+to 0.39 V at VDIG 0.84 V (ss, -40 C, ramp to 1.32 V): the lighter node XB won
+the latch's race, and IN, floating up to 0.15-0.2 V, kept MN1 leaking on XA.
+Widening MN1 to 2.5 µm and weakening MP2 to W/L 0.15/0.3 µm made it worse:
+0.60 V at ff, 125 C (ramp to 1.08 V).
+
+Fix: sense VIN on VDIG. A PMOS with its gate on VIN raises VA only while VIN is
+absent, an NMOS with its gate on VIN holds VA low otherwise, and MND (gate on VA)
+holds XB low, so MP1 holds XA at VDIG. With the sense PMOS at L 10 µm, its
+channel charge drew VA to -0.31 V during the ramp and OUT still reached 0.27 V
+(ss, -40 C, ramp to 1.08 V). At L 2 µm OUT stays at 0.044-0.101 V over tt, ss,
+ff, sf and fs, -40 and 125 C (level_up bench runs at each, schematic, out_powerup_v), and the sense
+PMOS's leakage at VSG 0.37 V, 41-93 nA at ff (-40 and 125 C), is most of the
+block's static current.
+
+## The loop law on the fine segment: coarse runs and their reload
+The first coarse runs of the fine-segment law (one coarse unit a clock,
+doubling every three clocks to four) reloaded at the midpoint of the trip and
+present counts. On the controller bench's plant (kit unit currents, tt) a 2 mA
+recovery from count 0 then reloaded at 10 coarse units for a need of 3.5 and
+limit-cycled with coarse runs every 0.35 us. Cause: with a step that doubles,
+the midpoint of the counts is not where the current balanced. Fix: the run
+reloads at the array's mean level over the whole excursion, since VOUT is back
+at the threshold it left, so the charge in and out balanced (first reload of
+the same case: 30 fine units for a need of 28). A second cause of repeated runs
+was the excursion that began while VOUT was already moving; taking the mean
+from the excursion's first decision, not the run's, removed it. The surplus of
+the last clock, which the decisions have not seen, is given back as an output
+offset over four clocks.
+
+Registering HI and LO before the logic put 1.5 clocks between a decision and
+the array; at 10 mA and 1.32 V a run's end then overshot 40-120 mV. The next
+state is now computed for each of the three decisions and the comparators'
+latches select one at the capturing edge: 0.55 clock. The same recovery then
+peaks 20-40 mV (controller bench's plant). The price is the timing finding L1 of
+doc/design_review.rst, open.
+
+Attempts on the run's step (controller bench's plant, recovery from count 0, worst over ss,
+tt and ff at 2 mA and 10 mA with VIN 0.95, 1.0 and 1.32 V):
+
+| run step | peak above 0.8 V | within 10 mV of the window |
+|---|---|---|
+| 1 coarse unit a clock | 22.7 mV | 1.20 us (10 mA, 0.95 V) |
+| 1, doubling every 4 clocks to 2 (kept) | 39.8 mV | 0.89 us |
+| 1, doubling every 4 clocks to 4 | 121 mV at 1.32 V | not settled |
+| 2 fine units doubling every 2 clocks to 16 | 68 mV | not settled |
+
+Open: recovery into 10 mA at 0.95 and 1.0 V takes 0.50-0.89 us against the
+0.45 us aimed at (listed misses).
+
+## Quarter-unit steps at DC
+With whole fine steps the DC sweep of the controller bench limit-cycled at
+6.1 mV p-p at half of the loads (tt 1.5-2.5 mA): one fine unit moves VOUT's
+equilibrium by 10 mV at 2 mA (17 mV at fast), more than the 6 mV window, so
+there is often no count whose equilibrium lies inside. Half units helped at ss
+and tt but not at fast (6.1 mV at 1.5-1.9 mA). Quarter units carried by one
+more fine unit on that share of the clocks (first-order noise shaping) settle
+VOUT within 1.5 mV at most loads; used on every first step, they stopped the
+count following the input ripple at all, so burst mode could not learn. Kept:
+a quarter step after an excursion of the other side or after 31 clocks
+inside, a whole step otherwise.
+
+## Start-up with the fine-segment law
+Attempts, controller bench start cases (ss, tt, ff; 0.7, 1.0 and 1.4 us
+target ramps; 0.2 and 10 mA):
+
+| start law | worst overshoot | misses |
+|---|---|---|
+| step doubling to 16 fine units a clock | 230 mV (ff) | most |
+| step doubling to 1, 2 or 4, no reload | 92-134 mV at 0.2 mA | 0.2 mA at every plant |
+| as above, excursion-mean reload | 92 mV | the long catch-up excursion's mean is the ramp's, not the need after it |
+| halve the count at the first crossing, at most 96 units off | 97 mV (ss, 0.7 us) | on transistors at tt, 0.2 mA: 45.2 mV |
+| halve at the first crossing, then the loop law with coarse runs (kept) | none over 40 mV | none |
+
+The kept law on transistors (`signoff sim ... startup --corner tt`, schematic):
+0.2 mA settled 1.01 us, 0.35 mV over; 10 mA 1.07 us, 0.06 mV over. Coarse runs
+before the first crossing stay barred: the comparators cannot see VOUT below
+their wake level.
+
+## Burst mode on the fine-segment law
+The residual count is a poor error signal at these unit sizes: a segment error
+of half a unit moves VOUT across the 6 mV window in about 40 clocks, so the
+count steps come 20-40 clocks after the error that caused them, in the wrong
+half of a 50-clock ramp. Attempts, controller bench ripple case at ss, tt and
+ff:
+
+| correction while locked | result |
+|---|---|
+| residual sampled at a ramp's quarters (size) and middles (phase) | size grew past the need, phase corrections of the wrong sign; LOCK lost at ss |
+| residual at the middle and end of each ramp | LOCK lost at ss and ff through coarse runs while locked |
+| re-timing at the turning points of count and segment together | size grew without bound (the sum's swing includes the phase error) |
+| count, kick and segment summed over each ramp's halves (kept) | LOCK held at every plant and in the frequency-change cases; size 1-3 units and tops 4-15 clocks off; ripple within 0.2 mV of the loop law's |
+
+With the segment right (seen at tt once the size had walked to 7 units), VOUT
+stayed within 800-802 mV for a period: burst mode can buy the stretch row, but
+the corrections do not get there yet. Open (pending `nlsc_gain`).
