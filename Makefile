@@ -11,7 +11,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending check sim sim-cost ripple-nlsc fall-tt clean
+.PHONY: all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-cost ripple-nlsc fall-tt clean
 
 all: rtl netlists-check
 
@@ -93,7 +93,14 @@ signoff: rtl layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: all lint ctrl-bench ctrl-bugs test-measure signoff pending
+# Simulated time and CPU time of each top-level deck at each corner in the last whole
+# `signoff run signoff/tinrail.toml`, from ngspice's own accounting in each run's log
+TOP_DECKS := ripple dropout loadstep regulation startup iq
+cost-table:
+	@echo "== top-level simulation cost"
+	@$(PYTHON) benches/sim_cost.py --table $(foreach deck,$(TOP_DECKS),$(wildcard $(BUILD)/signoff/tinrail/spec/$(deck)/*/run.log))
+
+check: all lint ctrl-bench ctrl-bugs test-measure signoff cost-table pending
 
 # Ripple at tt with a plot of VOUT and LOCK
 $(VENV)/bin/python:

@@ -23,6 +23,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata waves.txt v(vout) v(lock) v(vdig) v(istep)
+* ngspice's own accounting, read by benches/sim_cost.py --table (make cost-table)
+let simulated_us = time[length(time)-1]*1e6
+echo simulated_us = $&simulated_us
+rusage everything
 .endc
 
 .end

@@ -44,9 +44,48 @@ def cost(found):
     }
 
 
+def table(logs):
+    """Simulated us, CPU-s and CPU-s per us of each deck at each corner, summed over its runs.
+
+    Each log lies in BENCH/CASE/run.log, and CASE begins with the corner's name and '_'
+    (signoff's folders: spec/regulation/tt_iload_0.0002_vdd_1.32_sample_1/run.log)."""
+    if not logs:
+        raise ValueError("no run logs")
+    rows = {}
+    for log in logs:
+        log = Path(log)
+        bench = log.parent.parent.name
+        corner = log.parent.name.split("_")[0]
+        if not bench or not corner:
+            raise ValueError(f"{log}: not in a BENCH/CASE folder")
+        found = read_log(log)
+        row = rows.setdefault((bench, corner), {"runs": 0, "simulated_us": 0.0, "analysis_s": 0.0})
+        row["runs"] += 1
+        row["simulated_us"] += found["simulated_us"]
+        row["analysis_s"] += found["analysis_s"]
+    lines = ["| deck | corner | runs | simulated us | CPU-s | CPU-s per us |", "|---|---|---|---|---|---|"]
+    total_us = total_s = 0.0
+    for (bench, corner), row in sorted(rows.items()):
+        total_us += row["simulated_us"]
+        total_s += row["analysis_s"]
+        lines.append(f"| {bench} | {corner} | {row['runs']} | {row['simulated_us']:.2f} | "
+                     f"{row['analysis_s']:.0f} | {row['analysis_s'] / row['simulated_us']:.0f} |")
+    lines.append(f"| all | | {sum(r['runs'] for r in rows.values())} | {total_us:.2f} | {total_s:.0f} | "
+                 f"{total_s / total_us:.0f} |")
+    return lines
+
+
 def main(argv):
+    if argv and argv[0] == "--table":
+        try:
+            lines = table(argv[1:])
+        except ValueError as error:
+            print(f"sim_cost: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
     if len(argv) != 1:
-        print("usage: sim_cost.py RUN_LOG", file=sys.stderr)
+        print("usage: sim_cost.py RUN_LOG | sim_cost.py --table RUN_LOG...", file=sys.stderr)
         return 2
     try:
         figures = cost(read_log(argv[0]))
