@@ -11,7 +11,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-cost ripple-nlsc fall-tt clean
+.PHONY: all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-cost ripple-nlsc ripple-mismatch fall-tt clean
 
 all: rtl netlists-check
 
@@ -114,6 +114,10 @@ sim: rtl $(VENV)/bin/python
 # Ripple with BURST_EN = 0 at every corner, beside the burst-mode figures of CI: what NLSC buys
 ripple-nlsc: rtl
 	signoff sim signoff/tinrail.toml ripple --at burst=0
+
+# Ripple condition with mismatch: 5 fixed seeds at tt and at fast, beside one run without
+ripple-mismatch: rtl
+	signoff sim signoff/tinrail.toml ripple --corner tt,fast --samples 5 --at vdd=1.1 --at iload=2e-3
 
 # Locked 6 to 0.2 mA load fall at tt on transistors
 fall-tt: rtl
