@@ -11,7 +11,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-cost ripple-nlsc fall-tt clean
+.PHONY: all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-cost ripple-nlsc fall-tt crossings crossings-table clean
 
 all: rtl netlists-check
 
@@ -123,6 +123,41 @@ fall-tt: rtl
 sim-cost: rtl
 	signoff sim signoff/tinrail.toml sim_cost --corner tt
 	$(PYTHON) benches/sim_cost.py $(BUILD)/signoff/tinrail.sim.sim_cost/spec/sim_cost/tt*/run.log
+
+# Each block's bench once at each crossing of the locked corners, outside CI, and
+# their table. benches/crossings.toml is signoff/tinrail.toml with the two
+# passives corners that the locked file lacks (tt transistors, bcs or wcs
+# passives); every crossing sets temp, vdd and vdig, so that each bench runs once
+# there; --samples 0 leaves mismatch out. Runs and logs go to build/crossings/.
+CROSS_CONFIG     := benches/crossings.toml
+CROSS_BENCHES    := cmp array ladder por level_up
+CROSS_JOBS       ?= 2
+CROSSINGS        := ss125 ff125_095 ff125_132 tt_bcs tt_wcs tt_095_132 tt_132_108
+CROSS_ss125      := --corner slow --at temp=125 --at vdd=0.95 --at vdig=1.08
+CROSS_ff125_095  := --corner fast --at temp=125 --at vdd=0.95 --at vdig=1.32
+CROSS_ff125_132  := --corner fast --at temp=125 --at vdd=1.32 --at vdig=1.32
+CROSS_tt_bcs     := --corner tt_bcs --at temp=25 --at vdd=1.1 --at vdig=1.2
+CROSS_tt_wcs     := --corner tt_wcs --at temp=25 --at vdd=1.1 --at vdig=1.2
+CROSS_tt_095_132 := --corner tt --at temp=25 --at vdd=0.95 --at vdig=1.32
+CROSS_tt_132_108 := --corner tt --at temp=25 --at vdd=1.32 --at vdig=1.08
+
+crossings:
+	signoff validate $(CROSS_CONFIG)
+	rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
+	@$(foreach c,$(CROSSINGS),echo "== crossing $(c): signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) $(CROSS_$(c)) --samples 0"; \
+	  signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) $(CROSS_$(c)) --samples 0 -j $(CROSS_JOBS) \
+	    --out $(BUILD)/crossings/$(c) 2>&1 | tee $(BUILD)/crossings/$(c).log; \
+	  echo "signoff sim exit status $${PIPESTATUS[0]}" | tee -a $(BUILD)/crossings/$(c).log;)
+	$(MAKE) crossings-table
+
+# The table of the last `make crossings`, from its runs' logs
+crossings-table:
+	$(PYTHON) benches/crossings.py --config $(CROSS_CONFIG) --benches "$(CROSS_BENCHES)" \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches signoff || echo ', with uncommitted changes')" \
+	  --date "$$(date -u +%Y-%m-%d)" --command "make crossings" \
+	  $(foreach c,$(CROSSINGS),$(BUILD)/crossings/$(c)) > $(BUILD)/crossings/crossings.md
+	cp $(BUILD)/crossings/crossings.md doc/crossings.md
+	@echo "wrote doc/crossings.md"
 
 clean:
 	rm -rf $(BUILD)
