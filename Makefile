@@ -127,27 +127,45 @@ sim-cost: rtl
 # Each block's bench once at each crossing of the locked corners, outside CI, and
 # their table. benches/crossings.toml is signoff/tinrail.toml with the two
 # passives corners that the locked file lacks (tt transistors, bcs or wcs
-# passives); every crossing sets temp, vdd and vdig, so that each bench runs once
-# there; --samples 0 leaves mismatch out. Runs and logs go to build/crossings/.
+# passives); every crossing sets temp and vdd, and vdig for the benches that
+# use it, so that each bench runs once there; --samples 0 leaves mismatch out.
+# The ladder has no VDIG pin and its deck no {vdig}, so it runs in a call of
+# its own without vdig. Runs and logs go to build/crossings/CROSSING/.
 CROSS_CONFIG     := benches/crossings.toml
-CROSS_BENCHES    := cmp array ladder por level_up
+CROSS_VDIG       := cmp array por level_up
+CROSS_VIN        := ladder
+CROSS_BENCHES    := $(CROSS_VDIG) $(CROSS_VIN)
 CROSS_JOBS       ?= 2
 CROSSINGS        := ss125 ff125_095 ff125_132 tt_bcs tt_wcs tt_095_132 tt_132_108
-CROSS_ss125      := --corner slow --at temp=125 --at vdd=0.95 --at vdig=1.08
-CROSS_ff125_095  := --corner fast --at temp=125 --at vdd=0.95 --at vdig=1.32
-CROSS_ff125_132  := --corner fast --at temp=125 --at vdd=1.32 --at vdig=1.32
-CROSS_tt_bcs     := --corner tt_bcs --at temp=25 --at vdd=1.1 --at vdig=1.2
-CROSS_tt_wcs     := --corner tt_wcs --at temp=25 --at vdd=1.1 --at vdig=1.2
-CROSS_tt_095_132 := --corner tt --at temp=25 --at vdd=0.95 --at vdig=1.32
-CROSS_tt_132_108 := --corner tt --at temp=25 --at vdd=1.32 --at vdig=1.08
+CROSS_ss125      := --corner slow --at temp=125 --at vdd=0.95
+CROSS_ff125_095  := --corner fast --at temp=125 --at vdd=0.95
+CROSS_ff125_132  := --corner fast --at temp=125 --at vdd=1.32
+CROSS_tt_bcs     := --corner tt_bcs --at temp=25 --at vdd=1.1
+CROSS_tt_wcs     := --corner tt_wcs --at temp=25 --at vdd=1.1
+CROSS_tt_095_132 := --corner tt --at temp=25 --at vdd=0.95
+CROSS_tt_132_108 := --corner tt --at temp=25 --at vdd=1.32
+VDIG_ss125       := 1.08
+VDIG_ff125_095   := 1.32
+VDIG_ff125_132   := 1.32
+VDIG_tt_bcs      := 1.2
+VDIG_tt_wcs      := 1.2
+VDIG_tt_095_132  := 1.32
+VDIG_tt_132_108  := 1.08
+
+# one signoff sim call: crossing, folder, benches, settings
+define cross_sim
+echo "== crossing $(1): signoff sim $(CROSS_CONFIG) $(3) $(4) --samples 0"; \
+signoff sim $(CROSS_CONFIG) $(3) $(4) --samples 0 -j $(CROSS_JOBS) \
+  --out $(BUILD)/crossings/$(1)/$(2) 2>&1 | tee $(BUILD)/crossings/$(1)/$(2).log; \
+echo "signoff sim exit status $${PIPESTATUS[0]}" | tee -a $(BUILD)/crossings/$(1)/$(2).log;
+endef
 
 crossings:
 	signoff validate $(CROSS_CONFIG)
-	rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
-	@$(foreach c,$(CROSSINGS),echo "== crossing $(c): signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) $(CROSS_$(c)) --samples 0"; \
-	  signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) $(CROSS_$(c)) --samples 0 -j $(CROSS_JOBS) \
-	    --out $(BUILD)/crossings/$(c) 2>&1 | tee $(BUILD)/crossings/$(c).log; \
-	  echo "signoff sim exit status $${PIPESTATUS[0]}" | tee -a $(BUILD)/crossings/$(c).log;)
+	rm -rf $(BUILD)/crossings && mkdir -p $(foreach c,$(CROSSINGS),$(BUILD)/crossings/$(c))
+	@$(foreach c,$(CROSSINGS),\
+	  $(call cross_sim,$(c),vdig,$(CROSS_VDIG),$(CROSS_$(c)) --at vdig=$(VDIG_$(c))) \
+	  $(call cross_sim,$(c),vin,$(CROSS_VIN),$(CROSS_$(c))))
 	$(MAKE) crossings-table
 
 # The table of the last `make crossings`, from its runs' logs
