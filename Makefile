@@ -129,10 +129,12 @@ sim-cost: rtl
 # passives corners that the locked file lacks (tt transistors, bcs or wcs
 # passives); every crossing sets temp and vdd, and vdig for the benches that
 # use it, so that each bench runs once there; --samples 0 leaves mismatch out.
+# cmp_probe (in benches/crossings.toml alone) reads the window comparator's
+# preamplifier gain and its decisions over a VOUT staircase; no row judges it.
 # The ladder has no VDIG pin and its deck no {vdig}, so it runs in a call of
 # its own without vdig. Runs and logs go to build/crossings/CROSSING/.
 CROSS_CONFIG     := benches/crossings.toml
-CROSS_VDIG       := cmp array por level_up
+CROSS_VDIG       := cmp array por level_up cmp_probe
 CROSS_VIN        := ladder
 CROSS_BENCHES    := $(CROSS_VDIG) $(CROSS_VIN)
 CROSS_JOBS       ?= 2
