@@ -165,16 +165,19 @@ endef
 crossings:
 	signoff validate $(CROSS_CONFIG)
 	rm -rf $(BUILD)/crossings && mkdir -p $(foreach c,$(CROSSINGS),$(BUILD)/crossings/$(c))
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches signoff || echo ', with uncommitted changes')" \
+	  > $(BUILD)/crossings/commit.txt
+	date -u +%Y-%m-%d > $(BUILD)/crossings/date.txt
 	@$(foreach c,$(CROSSINGS),\
 	  $(call cross_sim,$(c),vdig,$(CROSS_VDIG),$(CROSS_$(c)) --at vdig=$(VDIG_$(c))) \
 	  $(call cross_sim,$(c),vin,$(CROSS_VIN),$(CROSS_$(c))))
 	$(MAKE) crossings-table
 
-# The table of the last `make crossings`, from its runs' logs
+# The table of the last `make crossings`, from its runs' logs and the commit and
+# date that it recorded when it started
 crossings-table:
 	$(PYTHON) benches/crossings.py --config $(CROSS_CONFIG) --benches "$(CROSS_BENCHES)" \
-	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches signoff || echo ', with uncommitted changes')" \
-	  --date "$$(date -u +%Y-%m-%d)" --command "make crossings" \
+	  --commit "$$(cat $(BUILD)/crossings/commit.txt)" --date "$$(cat $(BUILD)/crossings/date.txt)" --command "make crossings" \
 	  $(foreach c,$(CROSSINGS),$(BUILD)/crossings/$(c)) > $(BUILD)/crossings/crossings.md
 	cp $(BUILD)/crossings/crossings.md doc/crossings.md
 	@echo "wrote doc/crossings.md"

@@ -35,6 +35,21 @@ FIGURES = {
                   "below_up_to_mv", "above_from_mv", "both_low_levels"],
 }
 
+# What a section's figures are, where the bench's name does not say it
+NOTES = {
+    "cmp": "offset_mv is VOUT at HI's first rise on the bench's ramp less the tap; "
+           "resolve_*_ns run from CLK's fall to HI's first crossing of VIN/2 after it, and "
+           "tap_kick_mv is the tap's move at that crossing (benches/cmp.sp).",
+    "array": "The crow-bar figures are at fixed supplies (VIN 1.32 V with 1.08 V on SW, and "
+             "VIN 0.95 V with 1.32 V), at the crossing's process, temperature and passives.",
+    "cmp_probe": "pre_gain, pair_vds_mv (the input pair's drain to common source), load_drop_v "
+                 "and pre_offset_mv: the upper preamplifier at the tap, clock stopped. "
+                 "below_up_to_mv and above_from_mv: the highest VOUT step about the tap read "
+                 "'below' and the lowest read 'above', over -10 to +15 mV, three clocks each "
+                 "(-100 or 100: no step read so). both_low_levels: steps in which OUTP and OUTN "
+                 "were below VIN/2 together, which sets HI and its complement high at once.",
+}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RUN_AT = re.compile(r"^\* run at (\w+), (" + NUMBER + r") V, (" + NUMBER + r") C(.*)$")
 VDIG = re.compile(r"^\.param vdig=(" + NUMBER + r")\s*$")
@@ -232,6 +247,8 @@ def table(crossings, benches, rows, commit, command, date):
         out += ["", f"## {bench}", "",
                 "| figure | limit | " + " | ".join(keys) + " |",
                 "|---|---|" + "---|" * len(keys)]
+        if bench in NOTES:
+            out[-2:-2] = [NOTES[bench], ""]
         for name in FIGURES[bench]:
             limit = "; ".join(limit_text(r) for r in rows.get(f"{bench}.{name}", [])) or "no row"
             cells = []
@@ -264,6 +281,10 @@ def main(argv=None):
     parser.add_argument("--date", required=True)
     parser.add_argument("crossings", nargs="+", help="one folder per crossing")
     args = parser.parse_args(argv)
+    for name in ("commit", "command", "date"):
+        if not getattr(args, name).strip():
+            print(f"crossings: empty --{name}", file=sys.stderr)
+            return 1
     try:
         rows = read_rows(args.config, args.root)
         lines, misses = table(args.crossings, args.benches.split(), rows,

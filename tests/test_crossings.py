@@ -150,6 +150,15 @@ class Crossings(unittest.TestCase):
         deck.write_text(deck.read_text().replace("-40 C", "125 C"))
         self.assertEqual(run_main([self.tmp / "cold"])[0], 1)
 
+    def test_empty_commit_fails(self):
+        # make crossings-table passes the commit that make crossings recorded; none is an error
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            status = crossings.main(["--config", str(CASES / "config.toml"), "--root", str(CASES),
+                                     "--benches", "cmp ladder", "--commit", "", "--command", "x",
+                                     "--date", "2026-12-24", str(CASES / "hot")])
+        self.assertEqual(status, 1)
+
     def test_missing_config_fails(self):
         self.assertEqual(run_main([CASES / "hot"], config=self.tmp / "absent.toml")[0], 1)
 
