@@ -336,10 +336,11 @@ three precomputed next states at the capturing edge (L1).
        re-timing against a drifting ripple.
      - as listed
      - ``level_up`` is drawn and benched but not yet in the top level
-       (G4); the crossings, the comparator at the hot crossings and the CPU
-       budget are open (pending ``crossings``, ``cpu_budget``); G12's
-       correction is the one of G1.
-     - ``level_up`` bench; ``make crossings`` (not built).
+       (G4); the block benches ran at the crossings (``make crossings``,
+       doc/crossings.md) and the comparator misses rows at five of them
+       (pending ``crossing_cmp_*``, doc/failures.md); the CPU budget is open
+       (``cpu_budget``); G12's correction is the one of G1.
+     - ``level_up`` bench; ``make crossings``.
    * - L1
      - The one-clock next state, synthesised, takes 55 (fast) to 131 ns
        (slow) against 10 ns: the reload's and the burst corrections'
@@ -392,5 +393,7 @@ three precomputed next states at the capturing edge (L1).
        decides only every other clock, and a 1 to 5 mA step then limit-cycles
        at 62-69 mV p-p on the controller bench's plant.
      - blocks at that crossing
-     - Rests on G14 (comparator resolve at every crossing), open.
-     - ``cmp`` at slow, 125 C (pending ``crossings``).
+     - Rests on G14 (comparator resolve at every crossing), open. At that
+       crossing the 13.7 ns is a pulse on HI after a wrong decision, not a
+       late one (doc/failures.md, Window comparator at the crossings).
+     - ``cmp`` at slow, 125 C (pending ``crossing_cmp_ss125``).

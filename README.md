@@ -183,13 +183,14 @@ that it uses, builds from source and calls `make check`.
 | `make netlists` | regenerates `circuits/sw_array.sp` and `circuits/tinrail.sp` |
 | `make ctrl-bench` | controller against the behavioural plant at ss, tt and ff unit currents; cases that fail and stay in are listed in `tests/cases/ctrl_known_misses.txt` |
 | `make ctrl-bugs` | each deliberate test bug in `tests/cases/ctrl_bugs/` applied to a copy of the controller: its named check must fail |
-| `make test-measure` | tests of `benches/measure.py` and `benches/sim_cost.py` |
+| `make test-measure` | tests of `benches/measure.py`, `benches/sim_cost.py` and `benches/crossings.py` |
 | `make layout` | the switch array's GDS in `build/layout/`, with Magic's own DRC count, which must be 0 |
 | `make layout-png` | `doc/sw_array_layout.png` from that GDS, with KLayout's Python module |
 | `make sim` | the ripple deck at tt, and `doc/ripple_tt.png` of VOUT and LOCK |
 | `make sim-cost` | CPU-s per simulated us of the ripple condition at tt |
 | `make ripple-nlsc` | the ripple deck with BURST_EN = 0 at every corner (outside CI), beside CI's burst-mode figures |
 | `make fall-tt` | the locked 6 to 0.2 mA load fall at tt on transistors (outside CI); on the controller bench's plant burst mode does not lock at 6 mA at ss and tt with the half-width fine units (ff locks, N = 13), so that bench runs the fall from 3 mA as well |
+| `make crossings` | each block's bench once at each crossing (ss 125 C; ff 125 C at VIN 0.95 and 1.32 V; tt with bcs and with wcs passives; VIN/VDIG 0.95/1.32 and 1.32/1.08 V at tt), outside CI, through `benches/crossings.toml` (signoff/tinrail.toml and the two passives corners that the locked file lacks), and the table `doc/crossings.md`; about 17 min with `-j 2` |
 
 To simulate one bench at one corner while designing:
 `signoff sim signoff/tinrail.toml ripple --corner tt`.

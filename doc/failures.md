@@ -610,3 +610,113 @@ ff:
 With the segment right (seen at tt once the size had walked to 7 units), VOUT
 stayed within 800-802 mV for a period: burst mode can buy the stretch row, but
 the corrections do not get there yet. Open (pending `nlsc_gain`).
+
+## Window comparator at the crossings
+`make crossings` (commit 908d575, 2026-12-24, schematic; table in
+doc/crossings.md) ran the `cmp` bench once at each crossing without
+mismatch. It misses rows at five of the seven:
+
+| crossing | figure | value | row |
+|---|---|---|---|
+| ss, 125 C, VIN 0.95 V | resolve_ns, ready_margin_ns | 13.7 ns, −8.68 ns | cmp_resolve ≤ 5 ns, cmp_ready ≥ 1 ns |
+| ff, 125 C, VIN 0.95 V | offset_mv, tap_kick_mv, icmp_ua | −10.9 mV, 1.07 mV, 35.6 µA | cmp_offset's 1 mV (a sigma row, applied to the offset without mismatch), cmp_kick ≤ 1 mV, cmp_iq ≤ 30 µA (stated at tt, 1.1 V) |
+| ff, 125 C, VIN 1.32 V | resolve_ns, ready_margin_ns, tap_kick_mv, icmp_ua | 11.1 ns, −6.13 ns, 1.01 mV, 43.7 µA | as above |
+| tt, bcs passives | icmp_ua | 30.3 µA | cmp_iq ≤ 30 µA |
+| tt, VIN 1.32 V, VDIG 1.08 V | icmp_ua | 35.1 µA | cmp_iq ≤ 30 µA (stated at 1.1 V) |
+
+The same run measured the upper half with `benches/cmp_probe.sp` (in
+benches/crossings.toml, no row): the preamplifier's DC gain and the input
+pair's drain-to-source voltage at the tap with the clock stopped, and the
+decisions over a VOUT staircase about the tap, three clocks a step. The probe
+also ran once at the three corners (`signoff sim benches/crossings.toml
+cmp_probe --corner tt|slow|fast --samples 0`, same commit):
+
+| condition | pre_gain | pair_vds_mv | trip between (mV from the tap) | steps with OUTP and OUTN low together |
+|---|---|---|---|---|
+| tt, 25 C, 1.1 V | 7.03 | 180 | −0.5 and +0.5 | 1 of 11 |
+| slow (ss, −40 C, 0.95 V) | 8.28 | 132 | −0.5 and +0.5 | 0 |
+| fast (ff, −40 C, 1.32 V) | 9.37 | 399 | −0.5 and +0.5 | 1 |
+| tt, 25 C, 0.95 V (VDIG 1.32 V) | 1.73 | 44.7 | +0.5 and +1.5 | 1 |
+| ss, 125 C, 0.95 V | 0.53 | 28.9 | +0.5 and +1.5 | 3 |
+| ff, 125 C, 0.95 V | 0.12 | 12.3 | +6 and +10 | 11 |
+| ff, 125 C, 1.32 V | 5.79 | 266 | −0.5 and +0.5 | 3 |
+
+Three causes, each seen in those runs and in plain ngspice runs of the `cmp`
+deck as signoff wrote it for the crossing (build/crossings/CROSSING/vdig/spec/
+cmp/*/run.sp with the first transient left out, vbase at the bench's vtrip and
+the latch nodes saved; scratch runs, not committed).
+
+**The preamplifier's input pair leaves saturation at VIN 0.95 V.** The load
+drop is set by VREF through the resistor ratio, 0.34-0.40 V at every condition
+(load_drop_v), and does not shrink with VIN, while at VIN 0.95 V the pair's
+common source sits at 0.53-0.55 V with 0.8 V on its gates. At VIN 0.95 V that leaves the
+drains 12-45 mV above the common source: the pair is in its linear region and
+the gain falls from 7 to 1.7 (tt, 25 C), 0.53 (ss, 125 C) and 0.12 (ff,
+125 C). Cold, the higher threshold puts the common source at 0.47 V, 132 mV
+below the drains, which is why the slow corner meets its rows. The latch then
+decides on its own offset: at ss, 125 C the trip lies 0.5-1.5 mV above the
+tap, and the bench's ±1 mV steps reach the latch as +0.38 and −0.47 mV
+(dp − dn 50 ps before the edges), too little to beat it, so both steps read
+"below"; at ff, 125 C, 0.95 V the trip lies 6-10 mV above the tap.
+
+**HI pulses when the latch starts from a small difference.** Op and on then
+fall together below VIN/2 before they part (ss, 125 C: both near 0.44 V of
+0.95 V 1 ns after CLK falls; ff, 125 C, 1.32 V: 0.57 and 0.61 V of 1.32 V at
+0.75 ns), both output buffers switch, OUTP and OUTN are low together, and the
+NAND latch drives HI and its complement high until the losing side recovers,
+for 0.4-1.5 ns. The bench takes HI's first crossings as decisions:
+- ss, 125 C: HI pulsed from 142.26 to 143.73 ns, printed as an "above"
+  decision 2.21 ns after the 140 ns edge and a "below" decision 13.7 ns after
+  the 130 ns edge. No "above" decision came: the 13.7 ns is not a late
+  decision but a wrong one and a pulse.
+- ff, 125 C, 0.95 V: the ramp's first HI rise came 1.2 ns after the third CLK
+  fall (31.2 ns) with VOUT at the ramp's start, 0.7912 V: the −10.9 mV is
+  that pulse; the probe reads "below" up to 6 mV above the tap, with both
+  outputs low at every step.
+- ff, 125 C, 1.32 V: HI pulsed from 140.75 to 141.18 ns, printed as 11.1 ns.
+The probe's both_low_levels counts the steps with such a pulse; they come at
+the nominal corners too at ±0.5 mV, so the pulse is the latch's, and VIN
+0.95 V hot only makes every input small. The controller captures 5 ns after
+the fall, after the pulses seen here end; the bench's figures do not.
+
+**At ff, 125 C, 1.32 V the tap moves with the decisions.** The preamplifier
+has its gain there (5.8) and the staircase trips within ±0.5 mV. At each
+evaluation the falling latch tail pulls dp and dn down together by 0.27 V
+(the latch pair's gate charge, by hand estimate), and dn passes that through
+XM2's overlap to VREF_H, which falls by about 1.6 mV within 0.5 ns and
+recovers through the ladder's 20 kΩ and 3.5 pF (70 ns), so its mean depends on
+the recent decisions. Under the bench's alternating ±1 mV, VREF_H stood
+0.6 mV above its start before each edge, and the "above" step was 0.07 mV
+below it: the comparator read "below" after a HI pulse. The kick row misses
+there by 1% (1.01 mV) and at 0.95 V by 7% (1.07 mV).
+
+**Current.** With the clock stopped both halves draw 13.2 µA at tt and
+14.4 µA with bcs passives (the tails follow VREF over the 480 kΩ bias
+resistor, about 9% lower there); the rest of icmp_ua, the latches' switching, is
+15.7-15.9 µA at 1.1 V and 21.8 µA at tt, 1.32 V (plain ngspice operating
+points of the same decks with the clock held high; scratch). The 30 µA row
+had 3% of margin at tt, which the bcs resistors take.
+
+Fixes, not made here (circuits unchanged), with the figures expected:
+- Preamplifier loads on VDIG (1.08-1.32 V, present whenever the POR has
+  released) in place of VIN: the drains then sit at least 0.71 V at 0.95 V
+  VIN, as they do at VIN 1.1-1.32 V now. Expected pre_gain about 4.8 at ss,
+  125 C (the probe's DC at ss, 125 C with the drains at VIN 1.1 V gave 4.83 and
+  137 mV, scratch) and 5.8 at ff, 125 C, 0.95 V (as at 1.32 V), a trip within
+  ±0.5 mV, and a resolve near the slow corner's 2.2 ns. It moves about 13 µA
+  of tail current from VIN to VDIG, which the VIN-only Iq row would no longer
+  see: the datasheet must state it, and a block's supply is an architecture
+  change that a reviewer reads first. No fix that keeps the loads on VIN and a
+  gain near 7 was found: 0.95 V leaves 0.40 V for the drop and the pair's VDS.
+- Skewed first output inverters (XM11-XM14: NMOS wider, PMOS narrower) so that
+  they switch near 0.3 × VIN, below the latch's common-mode dip (0.42-0.47 ×
+  VIN seen here): expected both_low_levels 0 at every crossing and no HI
+  pulse, for a slower output edge of a few tens of picoseconds.
+- Bias resistor 480 to 510 kΩ: tails 6% lower, icmp_ua about 29.5 µA with bcs
+  passives and 28.2 µA at tt, with the loads raised by the same ratio to keep
+  the drop (the preamplifier's time constant then 6% longer).
+- The tap's kick and its memory: not worked out. A larger tap capacitor
+  lowers the kick in proportion but slows the soft start (settle_us is
+  1.39 µs at ss, 125 C against the ladder's 1.5 µs budget).
+Open: pending rows crossing_cmp_ss125, crossing_cmp_ff125_095,
+crossing_cmp_ff125_132, crossing_cmp_tt_bcs, crossing_cmp_tt_132_108.
