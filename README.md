@@ -70,15 +70,21 @@ with the parts not built.
 
 ### What NLSC buys
 
-Nothing yet. Burst mode locks at 2.36-2.40 us at every corner and holds LOCK
-to the end of the run, and on the controller bench's plant it follows
-0.933, 0.96 and 1.04 MHz ripple in period, but its segment's size and phase do
-not converge closely enough to keep VOUT off the thresholds: on that plant
-burst on against off gives 7.36/7.43 (ss), 7.40/7.26 (tt) and 7.12/7.18 mV
-(ff) (`make ctrl-bench` in the clean-clone CI of commit 8e11c85, RTL on the
-tabulated plant, not transistors). The transistor runs with BURST_EN = 0 (`make ripple-nlsc`) have not been
-run on this controller. With the segment right, which the plant showed once
-at tt, VOUT held within 2 mV for a period (doc/failures.md).
+On transistors, little. `make ripple-nlsc` (the ripple condition with
+BURST_EN = 0 at tt, slow and fast; schematic, commit f6a11dd, 2026-12-24,
+before the level shifters were wired in) gave VOUT p-p of 7.63 (tt),
+7.77 (slow) and 7.72 mV (fast), taken from 3.36 us to the end of the
+6.5 us run, the span that the burst-mode figure takes once LOCK has risen at
+about 2.4 us. With burst mode on, the whole sign-off run of commit 7d33a69
+(the same controller) gave 7.41, 7.44 and 7.45 mV with LOCK held to the
+end: 0.2-0.3 mV less at every corner. On the controller bench's tabulated
+plant the two are level: burst on against off 7.36/7.43 (ss), 7.40/7.26 (tt)
+and 7.12/7.18 mV (ff) (`make ctrl-bench`, clean-clone CI of commit 8e11c85, RTL
+on the plant, not transistors). The segment's size and phase do not converge
+closely enough to keep VOUT off the thresholds; with the segment right, which
+the plant showed once at tt, VOUT held within 2 mV for a period
+(doc/failures.md), so the 6 mV stretch row is within the method's reach but
+not yet met.
 
 ## Controller
 

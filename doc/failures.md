@@ -732,3 +732,23 @@ the drawn array extracted gave the same 787.31 mV. The vout_mean row passes it
 (0.7873 V against 0.775 V). The cause lies in the lower comparator at low VIN:
 the crossings runs show the preamplifier's input pair leaving saturation near
 VIN 0.95 V (doc/crossings.md). Open (pending `cmp_low_vin`).
+
+## The whole sign-off run over its CPU budget
+The budget is 45 minutes of wall time on 8 cores, about 21,600 CPU-s. The
+clean-clone CI of commit 8e11c85 spent 42,151 CPU-s on the tinrail run
+(5334 s of wall time). The locked rows ask for 51 top-level runs (regulation
+36 of 1.6 us, start-up 6 of 2.8 us, ripple 3 of 6.5 us, load step 3 of
+2.85 us, dropout 2 of 2 us, iq 1 of 1.8 us): 108 simulated us, which at the
+300-450 CPU-s per us that these decks cost with eight runs sharing the machine
+is 32,000-49,000 CPU-s before any block bench. Attempts:
+
+| attempt | effect | run |
+|---|---|---|
+| simulator settings (gear, reltol 1e-3, KLU, chgtol 5e-16; the looser sets stopped with "timestep too small") | 205-273 CPU-s per us alone, the cheapest setting that ran every deck to its end | tool notes' table; `make sim-cost` |
+| one-inverter gate buffers in place of three | 1030 to about 170 CPU-s per us | tool notes' table |
+| cmp bench's offset ramp at a 0.5 ns step limit in place of 20 ps | the seven tt runs of the bench in 169 s of wall time against 346 s | `signoff sim ... cmp --corner tt --samples 5`, 2026-12-24 |
+
+The budget needs about half the present CPU-s per simulated us; the
+regulation runs cannot be shorter while the light-load limit cycle takes about
+0.7-1 us (pending `vout_mean`). Open (pending `cpu_budget`), with the table of
+`make cost-table` in the README.
