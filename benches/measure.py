@@ -360,6 +360,29 @@ def fall(waves, band, within):
     return figures, notes
 
 
+def vdig_late(waves):
+    """Highest VOUT over the run, and RST_N's release after VDIG has come up.
+
+    RST_N is the POR's output on VIN; it must stay low until VDIG is past half its
+    final level and rise within the run, so that the start after it is seen."""
+    time = vector(waves, "time")
+    vout = vector(waves, "v(vout)")
+    vin = vector(waves, "v(vin)")
+    vdig = vector(waves, "v(vdig)")
+    rst_n = vector(waves, "v(xdut.rst_n)")
+    t_vdig = crossing(time, vdig, vdig[-1] / 2, rising=True)
+    if t_vdig is None:
+        raise MeasureError("VDIG never rose")
+    difference = [r - v / 2 for r, v in zip(rst_n, vin)]
+    t_release = crossing(time, difference, 0.0, rising=True)
+    if t_release is None:
+        raise MeasureError("RST_N never rose above half of VIN")
+    return {
+        "vout_max_v": maximum(time, vout, time[0], time[-1]),
+        "release_after_vdig_us": (t_release - t_vdig) * 1e6,
+    }, []
+
+
 BENCHES = {
     "ripple": lambda waves: ripple(waves),
     "regulation": lambda waves: regulation(waves),
@@ -368,6 +391,7 @@ BENCHES = {
     "startup": lambda waves: startup(waves, 0.3e-6),
     "iq": lambda waves: iq(waves, 1.0e-6),
     "fall": lambda waves: fall(waves, 0.025, 2.0e-6),
+    "vdig_late": lambda waves: vdig_late(waves),
 }
 
 

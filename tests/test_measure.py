@@ -396,6 +396,47 @@ class StartUp(unittest.TestCase):
         self.assertIn("never left its cleared state", text)
 
 
+class VdigLate(unittest.TestCase):
+    def waves(self, folder, bump, t_release, vdig_at=1.3e-6):
+        def vout(t):
+            # a bump of `bump` volts at 0.5 us, then a start from 1.6 us to 0.8 V at 2 us
+            level = bump * max(0.0, 1 - abs(t - 0.5e-6) / 0.1e-6)
+            if t > 1.6e-6:
+                level = max(level, 0.8 * min(1.0, (t - 1.6e-6) / 0.4e-6))
+            return level
+        return write(folder, {
+            "v(vout)": vout,
+            "v(vin)": lambda t: 1.1 * min(1.0, t / 0.2e-6),
+            "v(vdig)": lambda t: 1.2 * (t >= vdig_at),
+            "v(xdut.rst_n)": lambda t: 1.1 * (t >= t_release),
+        }, stop=2.6e-6)
+
+    def test_known_peak_and_release(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, _ = run("vdig_late", self.waves(folder, 0.9, 1.5e-6))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["vout_max_v"], 0.9, delta=0.002)
+        # VDIG past 0.6 V at 1.3 us, RST_N past VIN/2 at 1.5 us
+        self.assertAlmostEqual(figures["release_after_vdig_us"], 0.2, delta=0.003)
+
+    def test_release_before_vdig_is_negative(self):
+        with tempfile.TemporaryDirectory() as folder:
+            _, figures, _ = run("vdig_late", self.waves(folder, 0.0, 0.8e-6))
+        self.assertAlmostEqual(figures["release_after_vdig_us"], -0.5, delta=0.003)
+        self.assertAlmostEqual(figures["vout_max_v"], 0.8, delta=0.002)
+
+    def test_no_release_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, text = run("vdig_late", self.waves(folder, 0.0, 5e-6))
+        self.assertEqual(code, 1)
+        self.assertIn("RST_N never rose", text)
+
+    def test_no_vdig_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, _, text = run("vdig_late", self.waves(folder, 0.0, 1.5e-6, vdig_at=5e-6))
+        self.assertEqual(code, 1)
+
+
 class Fall(unittest.TestCase):
     def waves(self, folder, sign=1.0, lock_fall=1.3e-6, load_to=0.2, stop=3.5e-6):
         def vout(t):
