@@ -76,6 +76,7 @@ Single runs on the schematic with the shifters (`signoff sim` of commit
 | startup, tt, 0.2 / 10 mA: settling, overshoot | 1.009 / 1.072 us, 0.35 / 0.06 mV | 1.01 / 1.07 us, 0.35 / 0.06 mV (run above) |
 | startup, slow, 0.2 / 10 mA: settling, overshoot | 1.247 / 1.662 us, 0.21 / 6.66 mV | 1.26 / 1.66 us, 0.21 / 6.65 mV (run above) |
 | loadstep, tt, 1.1 V: undershoot, overshoot, settled p-p | 35.08 / 11.17 / 1.078 mV | 35.11 / 11.09 / 1.077 mV (f2a0e9b) |
+| loadstep, slow, 1.1 V: undershoot, overshoot, settled p-p | 46.84 / 0.006 / 0.480 mV | 53.73 / 7.66 / 0.226 mV (f2a0e9b) |
 
 The lighter load on HI (a 5 fF stub and the shifter's gates in place of 15 fF)
 makes the decision itself 0.06 ns sooner. In the two load-step runs at tt the
@@ -86,8 +87,17 @@ apart in the two runs, near its threshold, and the runs differ from there by up
 to 1.2 mV. In such near-threshold decisions LO rises about 1 ns after CLK falls
 and falls back 0.15-1.4 ns later, with and without the shifters; a 0.15 ns
 pulse did not pass level_up. The latest edge on HI_V or LO_V came 2.65 ns
-after CLK fell (such a fall-back), 2.35 ns before the capture edge. These
-figures come from plain ngspice reruns of the two load-step decks to 0.56 us,
+after CLK fell (such a fall-back), 2.35 ns before the capture edge. At slow the
+captures agree at clocks 1 to 58; at clock 59 (0.600 us) the lower comparator
+again decided differently with VOUT 6.5 uV apart (LO rose with the shifters and
+stayed low without them), the latest edge on HI_V or LO_V before a capture
+came 1.84 ns after CLK fell, none came within 0.5 ns after one, and at every
+capture (clocks 1 to 173) HI_V and LO_V held the values of HI and LO, as they
+did at tt from clock 1 on. From that one decision on
+the load-step runs at slow differ by 7 mV in undershoot and 7.7 mV in overshoot:
+the figures depend on the decision sequence that such a near-threshold
+comparison sets, not on the shift's delay. These figures come from plain
+ngspice reruns of the load-step decks (to 0.56 us at tt, 1.75 us at slow),
 saving HI, LO and the shifted lines.
 The real-number model, the controller's logic bench, reset test and
 flow are not built yet; their rows stand in `signoff/pending`, which CI prints
