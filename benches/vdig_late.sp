@@ -1,7 +1,10 @@
 * tinrail with VDIG late: VIN up first, the controller's supply 1 us later
 * While VDIG is absent the POR holds RST_N low and the control lines sit at
 * 0 V, so no unit conducts; VOUT must stay below 0.84 V through VDIG's return
-* and the start that follows it.
+* and the start that follows it. RST_N rises 0.28 (fast) to 0.46 us (slow) after
+* VDIG; the run ends 0.8 us or more into the start, whose end the startup rows
+* hold (signoff sim ... vdig_late, commit 0b43a52 before the level shifters:
+* highest VOUT 0.797 V at fast, 0.639 V at slow, 2.6 us).
 .param burst=1 iload=0.2m
 .include board_head.sp
 
