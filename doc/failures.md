@@ -721,18 +721,6 @@ Fixes, not made here (circuits unchanged), with the figures expected:
 Open: pending rows crossing_cmp_ss125, crossing_cmp_ff125_095,
 crossing_cmp_ff125_132, crossing_cmp_tt_bcs, crossing_cmp_tt_132_108.
 
-## VOUT held 13 mV low at VIN 1.0 V, 10 mA
-In the regulation deck at tt, 10 mA, VIN 1.0 V (schematic, commit f6a11dd,
-`signoff sim ... regulation --corner tt --samples 0`, one run with HI, LO and
-the taps saved) VOUT recovers from the release and then sits flat at 787.3 mV
-from 1.0 us to the end, while VREF_L has settled at 796.8-797.0 mV: LO stays
-low (its mean over each 0.1 us is 0-0.10 of VIN, short pulses at most), so the
-controller sees VOUT inside the window and never steps up. The same run with
-the drawn array extracted gave the same 787.31 mV. The vout_mean row passes it
-(0.7873 V against 0.775 V). The cause lies in the lower comparator at low VIN:
-the crossings runs show the preamplifier's input pair leaving saturation near
-VIN 0.95 V (doc/crossings.md). Open (pending `cmp_low_vin`).
-
 ## The whole sign-off run over its CPU budget
 The budget is 45 minutes of wall time on 8 cores, about 21,600 CPU-s. The
 clean-clone CI of commit 8e11c85 spent 42,151 CPU-s on the tinrail run
