@@ -1,6 +1,8 @@
-* window_cmp probe at one condition: the preamplifier's DC gain and headroom
-* with the clock stopped, then the upper half's decisions over a staircase of
-* VOUT about its tap. Run at the crossings (make crossings); no row judges it.
+* window_cmp probe at one condition: each preamplifier's DC gain and headroom
+* with the clock stopped, then each half's decisions over a staircase of VOUT
+* about its own tap (upper: HI against VREF_H; lower: LO against VREF_L, the
+* lower figures named lo_*). Run at the crossings (make crossings); no row
+* judges it.
 
 .include ../circuits/cmp_bias.sp
 .include ../circuits/cmp_strongarm.sp
@@ -87,6 +89,22 @@ echo pre_offset_mv = $&pre_offset_mv
 echo pre_gain = $&pre_gain
 echo pair_vds_mv = $&pair_vds_mv
 echo load_drop_v = $&load_drop_v
+* the same for the lower half at its tap
+let tapl = v(vref_l)
+set tapl_v = $&tapl
+echo lo_tap_v = $&tapl
+let lo_diff = v(xdut.xcl.dp) - v(xdut.xcl.dn)
+let lo_pvds = v(xdut.xcl.dp) - v(xdut.xcl.src)
+let lo_slope = deriv(lo_diff)
+meas dc lo_vzero when lo_diff=0
+meas dc lo_slope_tap find lo_slope at=$tapl_v
+meas dc lo_vds_tap find lo_pvds at=$tapl_v
+let lo_pre_offset_mv = (lo_vzero - $tapl_v)*1000
+let lo_pre_gain = -lo_slope_tap
+let lo_pair_vds_mv = lo_vds_tap*1000
+echo lo_pre_offset_mv = $&lo_pre_offset_mv
+echo lo_pre_gain = $&lo_pre_gain
+echo lo_pair_vds_mv = $&lo_pair_vds_mv
 
 * decisions over the staircase, clock running: HI at the controller's capture
 * edge (5 ns after the fall) of each level's third clock, and whether OUTP and
@@ -138,6 +156,53 @@ end
 echo below_up_to_mv = $&highest_below
 echo above_from_mv = $&lowest_above
 echo both_low_levels = $&both_low_levels
+
+* the lower half over the same staircase about VREF_L: LO high reads "below"
+alterparam vtap = $tapl_v
+reset
+tran 20p 345n
+let half = v(vin)[0]/2
+let both = (v(xdut.outp_l) + v(xdut.outn_l) + abs(v(xdut.outp_l) - v(xdut.outn_l)))/2
+let level = 0
+let highest_below = -100
+let lowest_above = 100
+let both_low_levels = 0
+* vectors of the last plot are not seen from this one
+let offsets = vector(11)
+let offsets[0] = -10
+let offsets[1] = -6
+let offsets[2] = -3
+let offsets[3] = -1.5
+let offsets[4] = -0.5
+let offsets[5] = 0.5
+let offsets[6] = 1.5
+let offsets[7] = 3
+let offsets[8] = 6
+let offsets[9] = 10
+let offsets[10] = 15
+while level < 11
+  let t_read = 30n*level + 34.5n
+  let t_from = 30n*level + 8n
+  let t_to = 30n*level + 35n
+  meas tran lo_read find v(lo) at=$&t_read
+  meas tran both_min min both from=$&t_from to=$&t_to
+  if lo_read > half
+    if offsets[level] > highest_below
+      let highest_below = offsets[level]
+    end
+  else
+    if offsets[level] < lowest_above
+      let lowest_above = offsets[level]
+    end
+  end
+  if both_min < half
+    let both_low_levels = both_low_levels + 1
+  end
+  let level = level + 1
+end
+echo lo_below_up_to_mv = $&highest_below
+echo lo_above_from_mv = $&lowest_above
+echo lo_both_low_levels = $&both_low_levels
 .endc
 
 .end

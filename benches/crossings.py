@@ -32,7 +32,9 @@ FIGURES = {
             "delay_vdig_ns"],
     "level_up": ["delay_ns", "istatic_ua", "out_vin_absent_v"],
     "cmp_probe": ["pre_gain", "pair_vds_mv", "load_drop_v", "pre_offset_mv",
-                  "below_up_to_mv", "above_from_mv", "both_low_levels"],
+                  "below_up_to_mv", "above_from_mv", "both_low_levels",
+                  "lo_pre_gain", "lo_pair_vds_mv", "lo_pre_offset_mv",
+                  "lo_below_up_to_mv", "lo_above_from_mv", "lo_both_low_levels"],
 }
 
 # What a section's figures are, where the bench's name does not say it
@@ -47,7 +49,9 @@ NOTES = {
                  "below_up_to_mv and above_from_mv: the highest VOUT step about the tap read "
                  "'below' and the lowest read 'above', over -10 to +15 mV, three clocks each "
                  "(-100 or 100: no step read so). both_low_levels: steps in which OUTP and OUTN "
-                 "were below VIN/2 together, which sets HI and its complement high at once.",
+                 "were below VIN/2 together, which sets HI and its complement high at once. "
+                 "The lo_* figures are the same for the lower half against VREF_L, where LO "
+                 "high reads 'below'.",
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
