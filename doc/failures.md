@@ -720,3 +720,51 @@ Fixes, not made here (circuits unchanged), with the figures expected:
   1.39 µs at ss, 125 C against the ladder's 1.5 µs budget).
 Open: pending rows crossing_cmp_ss125, crossing_cmp_ff125_095,
 crossing_cmp_ff125_132, crossing_cmp_tt_bcs, crossing_cmp_tt_132_108.
+
+## Regulation at 10 mA, VIN 1.0 V: VOUT 12.7 mV below 0.8 V
+The regulation deck at tt, 10 mA, VIN 1.0 V (schematic, commit f6a11dd, HI,
+LO, VREF_L and VREF_H saved) held VOUT flat at 787.3 mV from 1.0 to 1.6 µs
+while VREF_L stood at 796.8-797.0 mV and LO stayed low, which read as the
+lower comparator missing a 9.5 mV overdrive.
+
+Block runs first: `benches/cmp_probe.sp` now also measures the lower half
+against VREF_L (lo_* figures). `signoff sim benches/crossings.toml cmp_probe
+--corner tt --samples 0 --at vdd=1.0,0.95 --at vdig=1.2` (commit 2cd7b1c, the
+comparator of f6a11dd, schematic), expected at 1.0 V a gain near 5 and a trip
+within ±0.5 mV, at 0.95 V the upper half's 1.7 and a trip above the tap:
+
+| VIN | half | pre_gain | pair_vds_mv | trip between (mV from the tap) |
+|---|---|---|---|---|
+| 1.0 V | upper | 4.79 | 85 | −0.5 and +0.5 |
+| 1.0 V | lower | 5.19 | 91 | −0.5 and +0.5 |
+| 0.95 V | upper | 1.73 | 45 | +0.5 and +1.5 |
+| 0.95 V | lower | 2.02 | 49 | +0.5 and +1.5 |
+
+At 1.0 V the lower half decides right from 0.5 mV, so a 9.5 mV miss is not
+the comparator's. Cause, from one top-level run: the comparators sense the
+macro's VOUT port, which the benches' board (`benches/board.sp`) joins to the
+package pin through RSTRAP, 1 Ω, and the load sits on the pin. At 10 mA the
+port is 10 mV above the pin. Plain ngspice of the regulation deck as `signoff
+sim signoff/tinrail.toml regulation --corner tt --samples 0 --at iload=10e-3
+--at vdd=1.0` wrote it (commit 2cd7b1c, schematic, with vout_core, vin_core,
+HI, LO, VREF_L and VREF_H added to .save; scratch, 455 s of transient time),
+means over 0.1 µs:
+
+| from | VOUT (pin) | VOUT port | VREF_L | port − VREF_L | LO high | VIN at the macro |
+|---|---|---|---|---|---|---|
+| 0.8 µs | 787.37 mV | 797.44 mV | 797.38 mV | +0.06 mV | 62% | 988.9 mV |
+| 1.0 µs | 787.68 | 797.67 | 797.10 | +0.57 | 0% | 989.0 |
+| 1.2 µs | 787.38 | 797.38 | 796.98 | +0.40 | 3% | 989.0 |
+| 1.5 µs | 787.30 | 797.30 | 796.91 | +0.39 | 4% | 989.0 |
+
+The port sits 0.4-0.6 mV above VREF_L, inside the window, and the comparators
+read it so; the array's current at a fixed count balances the load there
+(the switches are resistive), so the loop holds. The pin is the strap's
+10.0 mV lower. No comparator change moves this: the mean at the pin at 10 mA
+is the port's, which the loop keeps within the 6 mV window, less 10 mV.
+Open (pending `vout_sense`): the architecture's budget for the mean VOUT
+(ladder, offsets, kick, limit-cycle asymmetry, about 10 mV) has no line for
+the strap; either VOUT is sensed at the pin (a sense line from
+the package pin to the comparators: a change to the macro's ports and the
+benches, for a reviewer first) or the strap's I·R (10 mV at 10 mA with 1 Ω)
+is budgeted. The locked mean row (0.775-0.825 V) holds at 787 mV.
