@@ -1,24 +1,17 @@
 * window_cmp: offset, resolve time and threshold kick of the upper half,
-* the VIN current of both halves with their latches, and the upper decision's
-* readiness at the controller, level shift included
+* and the VIN current of both halves with their latches
 
 .include ../circuits/cmp_bias.sp
 .include ../circuits/cmp_strongarm.sp
 .include ../circuits/sr_latch.sp
 .include ../circuits/window_cmp.sp
 .include ../circuits/ref_ladder.sp
-.include ../circuits/level_up.sp
 
 .param vbase=0.791 vramp=0.018 vsq=0 tstop=1.25u
 
 * comparator supply
 VVIN vin_src 0 {vdd}
 RVIN vin_src vin 0.1
-
-* level shifters' supplies: VIN of their own, so that icmp_ua stays the
-* comparators' and latches' current, and the controller's VDIG
-VVINLS vinls 0 {vdd}
-VVDIG vdig 0 {vdig}
 
 * ladder, settled from the operating point
 VVINL vinl_src 0 {vdd}
@@ -48,18 +41,12 @@ CVOUT vcap 0 4.7n
 
 XDUT vin 0 clk vout vref_h vref_l vref rst_n hi lo window_cmp
 
-* HI and LO up to VDIG through level_up, as in the top level: 5 fF of stub
-* from each latch to its shifter, 15 fF of wire and the controller's input
-* buffer on each shifted line
-CHI hi 0 5f
-CLO lo 0 5f
-XLSH hi hi_v vinls vdig 0 level_up
-XLSL lo lo_v vinls vdig 0 level_up
-CHIV hi_v 0 15f
-CLOV lo_v 0 15f
+* controller inputs and wire
+CHI hi 0 15f
+CLO lo 0 15f
 
 .control
-save v(vout) v(vref_h) v(hi) v(hi_v) v(clk) v(vin) v(vdig) i(vvin)
+save v(vout) v(vref_h) v(hi) v(clk) v(vin) i(vvin)
 
 * offset from a slow ramp, 0.15 mV per clock
 * A 0.5 ns step limit (the time-step control still refines each decision) halves
@@ -85,14 +72,11 @@ reset
 tran 10p 160n
 let half_vin = v(vin)[0]/2
 let half_clk = v(clk)[0]/2
-let half_vdig = v(vdig)[0]/2
 meas tran tap1 find v(vref_h) at=0
 meas tran tck_below when v(clk)=$&half_clk fall=1 td=129n
 meas tran tck_above when v(clk)=$&half_clk fall=1 td=139n
 meas tran tdec_below when v(hi)=$&half_vin fall=1 td=129n
 meas tran tdec_above when v(hi)=$&half_vin rise=1 td=139n
-meas tran tready_below when v(hi_v)=$&half_vdig fall=1 td=129n
-meas tran tready_above when v(hi_v)=$&half_vdig rise=1 td=139n
 meas tran od_below find v(vout) at=$&tck_below
 meas tran od_above find v(vout) at=$&tck_above
 meas tran vtap_below find v(vref_h) at=$&tdec_below
@@ -108,13 +92,8 @@ let tap_kick_mv = max(kick_below, kick_above)
 meas tran icmp_avg avg i(vvin) from=100n to=160n
 * both halves and their latches draw from vin; the ladder has its own supply
 let icmp_ua = -icmp_avg*1e6
-* the controller captures HI/LO on the rising edge 5 ns after the fall and
-* reads the shifted line at VDIG/2
-let ready_below_ns = (tready_below - tck_below)*1e9
-let ready_above_ns = (tready_above - tck_above)*1e9
-let shift_below_ns = (tready_below - tdec_below)*1e9
-let shift_above_ns = (tready_above - tdec_above)*1e9
-let ready_margin_ns = 5 - max(ready_below_ns, ready_above_ns)
+* the controller captures HI/LO on the rising edge 5 ns after the fall
+let ready_margin_ns = 5 - resolve_ns
 echo resolve_below_ns = $&resolve_below_ns
 echo resolve_above_ns = $&resolve_above_ns
 echo resolve_ns = $&resolve_ns
@@ -122,8 +101,6 @@ echo overdrive_below_mv = $&overdrive_below_mv
 echo overdrive_above_mv = $&overdrive_above_mv
 echo tap_kick_mv = $&tap_kick_mv
 echo icmp_ua = $&icmp_ua
-echo shift_below_ns = $&shift_below_ns
-echo shift_above_ns = $&shift_above_ns
 echo ready_margin_ns = $&ready_margin_ns
 .endc
 

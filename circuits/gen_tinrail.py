@@ -37,7 +37,6 @@ def main():
         ".include window_cmp.sp",
         ".include ref_ladder.sp",
         ".include por.sp",
-        ".include level_up.sp",
         "",
         ".subckt tinrail VIN VDIG VSS VOUT VREF CLK BURST_EN LOCK",
         "",
@@ -50,27 +49,14 @@ def main():
     ]
     lines += wrap(["VIN", "VOUT", "VSS"] + switches + ["sw_array"], "XARRAY")
 
-    # Level shift of the VIN-domain lines up to VDIG, and the wire on each side
+    # Input bridges at half of each driving domain
+    # Wire and input-buffer load on the lines into the controller
     lines += [
         "",
-        "* HI, LO and RST_N up from VIN to VDIG, one level_up each, meant to sit beside",
-        "* the comparators' latches and the POR (no top-level layout yet). RST_N itself",
-        "* still clears the ladder and the latches in the VIN domain.",
-        "XLS_HI HI HI_V VIN VDIG VSS level_up",
-        "XLS_LO LO LO_V VIN VDIG VSS level_up",
-        "XLS_RST RST_N RST_N_V VIN VDIG VSS level_up",
-        "",
-        "* Wire, as in the level_up bench: 5 fF stands for the short VIN-domain stub",
-        "* from each latch or the POR to its shifter (the shifter's input gates are",
-        "* in its transistors), 15 fF for the VDIG-domain wire from each shifter to",
-        "* the controller with the controller's input buffer. The 15 fF once on the",
-        "* VIN-domain lines stood for that wire and buffer; it is not repeated there.",
-        "CHI HI VSS 5f",
-        "CLO LO VSS 5f",
-        "CRST RST_N VSS 5f",
-        "CHI_V HI_V VSS 15f",
-        "CLO_V LO_V VSS 15f",
-        "CRST_V RST_N_V VSS 15f",
+        "* wire and input buffer on the lines into the controller",
+        "CHI HI VSS 15f",
+        "CLO LO VSS 15f",
+        "CRST RST_N VSS 15f",
     ]
 
     lines += [
@@ -78,9 +64,11 @@ def main():
         "* controller inputs",
         "* The 100 ps bridge delay stands for the input buffers. A 1 ps delay put an",
         "* analog breakpoint next to every clock edge and stalled the time step.",
-        "* Every input is a VDIG-domain node, read at VDIG/2.",
-        "AIN_VDIG [CLK BURST_EN RST_N_V HI_V LO_V] [d_clk d_burst_en d_rst_n d_hi d_lo] bridge_in_vdig",
+        "AIN_VDIG [CLK BURST_EN] [d_clk d_burst_en] bridge_in_vdig",
+        "AIN_VIN [RST_N HI LO] [d_rst_n d_hi d_lo] bridge_in_vin",
         ".model bridge_in_vdig adc_bridge in_low={vdig/2} in_high={vdig/2}"
+        " rise_delay=100p fall_delay=100p",
+        ".model bridge_in_vin adc_bridge in_low={vdd/2} in_high={vdd/2}"
         " rise_delay=100p fall_delay=100p",
         "",
         "* controller, synthesisable SystemVerilog through Verilator",

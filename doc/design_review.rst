@@ -335,13 +335,12 @@ three precomputed next states at the capturing edge (L1).
      - Level shift, crossbar current, comparator crossings, CPU time, and
        re-timing against a drifting ripple.
      - as listed
-     - One ``level_up`` each shifts HI, LO and RST_N to VDIG in the top
-       level, and ``cmp_ready`` is read after the shift (G4); the block
-       benches ran at the crossings (``make crossings``, doc/crossings.md)
-       and the comparator misses rows at five of them (pending
-       ``crossing_cmp_*``, doc/failures.md); the CPU budget is open
+     - ``level_up`` is drawn and benched but not yet in the top level
+       (G4); the block benches ran at the crossings (``make crossings``,
+       doc/crossings.md) and the comparator misses rows at five of them
+       (pending ``crossing_cmp_*``, doc/failures.md); the CPU budget is open
        (``cpu_budget``); G12's correction is the one of G1.
-     - ``level_up`` bench; ``cmp`` (``cmp_ready``); ``make crossings``.
+     - ``level_up`` bench; ``make crossings``.
    * - L1
      - The one-clock next state, synthesised, takes 55 (fast) to 131 ns
        (slow) against 10 ns: the reload's and the burst corrections'

@@ -56,50 +56,15 @@ does not meet.
 | comparators' VIN current (project) | <= 30 uA | 28.99 uA | met |
 | comparator offset sigma, 30 seeds (project) | <= 1 mV | 0.71 mV | met |
 | tap kick (project) | <= 1 mV | 0.33-0.99 mV | met |
-| decision ready before the capture edge, slow (project) | >= 1 ns | 2.74 ns, read at HI before the level shift (2.35 ns after it: below) | met |
+| decision ready before the capture edge, slow (project) | >= 1 ns | 2.74 ns | met |
 | overshoot after the load step (project) | <= 40 mV | 11.1 (tt), 7.7 (slow), 0 mV (fast) | met |
 | VOUT p-p from 1 us after the step (project) | <= 12 mV | 1.08 (tt), 0.23 (slow), 1.23 mV (fast) | met |
 | VOUT p-p over whole limit cycles, the 36 runs of the mean (project) | <= 12 mV | 0.005-5.12 mV in the 25 runs with a figure | open |
 | overshoot after the release at count 0, the same runs (project) | <= 40 mV | 0.002-28.0 mV, worst at tt, 10 mA, 1.32 V | met |
 
 The level shifter `level_up` has its own rows (delay at slow with VIN 0.95 V
-and VDIG 1.32 V, static current at the crossed supplies). Since commit 263cd0c
-one `level_up` each carries HI, LO and RST_N from VIN up to VDIG, and the
-controller reads all its inputs at VDIG/2; the whole run above predates it.
-Single runs on the schematic with the shifters (`signoff sim` of commit
-263cd0c, one run a condition):
-
-| bench, corner | figure with the shifters | figure without them |
-|---|---|---|
-| cmp, slow, 0.95 V: ready margin at HI_V | 2.35 ns (shift 0.455 ns falling, 0.327 ns rising) | 2.74 ns at HI (commit f2a0e9b) |
-| cmp, slow, 0.95 V: resolve / tap kick / VIN current | 2.20 ns / 0.332 mV / 22.06 uA | 2.26 ns / 0.333 mV / 22.20 uA (f2a0e9b) |
-| startup, tt, 0.2 / 10 mA: settling, overshoot | 1.009 / 1.072 us, 0.35 / 0.06 mV | 1.01 / 1.07 us, 0.35 / 0.06 mV (run above) |
-| startup, slow, 0.2 / 10 mA: settling, overshoot | 1.247 / 1.662 us, 0.21 / 6.66 mV | 1.26 / 1.66 us, 0.21 / 6.65 mV (run above) |
-| loadstep, tt, 1.1 V: undershoot, overshoot, settled p-p | 35.08 / 11.17 / 1.078 mV | 35.11 / 11.09 / 1.077 mV (f2a0e9b) |
-| loadstep, slow, 1.1 V: undershoot, overshoot, settled p-p | 46.84 / 0.006 / 0.480 mV | 53.73 / 7.66 / 0.226 mV (f2a0e9b) |
-
-The lighter load on HI (a 5 fF stub and the shifter's gates in place of 15 fF)
-makes the decision itself 0.06 ns sooner. In the two load-step runs at tt the
-captured decisions agree at clocks 1 to 45 after release (at clock 0, inside
-the controller's two-flop reset synchroniser, LO_V still lagged the latch's
-release). At clock 46 (0.470 us) the lower comparator decided with VOUT 1.5 uV
-apart in the two runs, near its threshold, and the runs differ from there by up
-to 1.2 mV. In such near-threshold decisions LO rises about 1 ns after CLK falls
-and falls back 0.15-1.4 ns later, with and without the shifters; a 0.15 ns
-pulse did not pass level_up. The latest edge on HI_V or LO_V came 2.65 ns
-after CLK fell (such a fall-back), 2.35 ns before the capture edge. At slow the
-captures agree at clocks 1 to 58; at clock 59 (0.600 us) the lower comparator
-again decided differently with VOUT 6.5 uV apart (LO rose with the shifters and
-stayed low without them), the latest edge on HI_V or LO_V before a capture
-came 1.84 ns after CLK fell, none came within 0.5 ns after one, and at every
-capture (clocks 1 to 173) HI_V and LO_V held the values of HI and LO, as they
-did at tt from clock 1 on. From that one decision on
-the load-step runs at slow differ by 7 mV in undershoot and 7.7 mV in overshoot:
-the figures depend on the decision sequence that such a near-threshold
-comparison sets, not on the shift's delay. These figures come from plain
-ngspice reruns of the load-step decks (to 0.56 us at tt, 1.75 us at slow),
-saving HI, LO and the shifted lines.
-The real-number model, the controller's logic bench, reset test and
+and VDIG 1.32 V, static current at the crossed supplies); it is not yet in the
+top level. The real-number model, the controller's logic bench, reset test and
 flow are not built yet; their rows stand in `signoff/pending`, which CI prints
 with the parts not built.
 
