@@ -364,7 +364,8 @@ def vdig_late(waves):
     """Highest VOUT over the run, and RST_N's release after VDIG has come up.
 
     RST_N is the POR's output on VIN; it must stay low until VDIG is past half its
-    final level and rise within the run, so that the start after it is seen."""
+    final level and rise within the run, and VOUT must then pass half its target,
+    so that the start after the release is seen."""
     time = vector(waves, "time")
     vout = vector(waves, "v(vout)")
     vin = vector(waves, "v(vin)")
@@ -377,6 +378,9 @@ def vdig_late(waves):
     t_release = crossing(time, difference, 0.0, rising=True)
     if t_release is None:
         raise MeasureError("RST_N never rose above half of VIN")
+    # The start must be seen: VOUT past half of its target after the release
+    if crossing(time, vout, VOUT_TARGET / 2, rising=True, after=t_release) is None:
+        raise MeasureError("VOUT never rose past 0.4 V after RST_N's release: the start is not seen")
     return {
         "vout_max_v": maximum(time, vout, time[0], time[-1]),
         "release_after_vdig_us": (t_release - t_vdig) * 1e6,

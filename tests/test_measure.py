@@ -397,18 +397,22 @@ class StartUp(unittest.TestCase):
 
 
 class VdigLate(unittest.TestCase):
-    def waves(self, folder, bump, t_release, vdig_at=1.3e-6):
+    def waves(self, folder, bump, t_release, vdig_at=1.2e-6, start=True):
+        """VDIG ramps from vdig_at over 0.2 us, RST_N from t_release over 0.2 us;
+        VOUT bumps by `bump` volts at 0.5 us and starts 0.1 us after the release."""
+        def ramp(t, t0, top):
+            return top * min(1.0, max(0.0, (t - t0) / 0.2e-6))
         def vout(t):
-            # a bump of `bump` volts at 0.5 us, then a start from 1.6 us to 0.8 V at 2 us
             level = bump * max(0.0, 1 - abs(t - 0.5e-6) / 0.1e-6)
-            if t > 1.6e-6:
-                level = max(level, 0.8 * min(1.0, (t - 1.6e-6) / 0.4e-6))
+            if start:
+                level = max(level, ramp(t, t_release + 0.1e-6, 0.8) if t < t_release + 0.3e-6
+                            else 0.8 * min(1.0, 0.8 + (t - t_release - 0.3e-6) / 1e-6))
             return level
         return write(folder, {
             "v(vout)": vout,
             "v(vin)": lambda t: 1.1 * min(1.0, t / 0.2e-6),
-            "v(vdig)": lambda t: 1.2 * (t >= vdig_at),
-            "v(xdut.rst_n)": lambda t: 1.1 * (t >= t_release),
+            "v(vdig)": lambda t: ramp(t, vdig_at, 1.2),
+            "v(xdut.rst_n)": lambda t: ramp(t, t_release, 1.1),
         }, stop=2.6e-6)
 
     def test_known_peak_and_release(self):
@@ -416,13 +420,15 @@ class VdigLate(unittest.TestCase):
             code, figures, _ = run("vdig_late", self.waves(folder, 0.9, 1.5e-6))
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["vout_max_v"], 0.9, delta=0.002)
-        # VDIG past 0.6 V at 1.3 us, RST_N past VIN/2 at 1.5 us
-        self.assertAlmostEqual(figures["release_after_vdig_us"], 0.2, delta=0.003)
+        # VDIG past 0.6 V at 1.3 us (1.4 us at its full level), RST_N past VIN/2 at
+        # 1.6 us (1.55 us at VIN/4, 1.7 us at VIN): 0.3 us
+        self.assertAlmostEqual(figures["release_after_vdig_us"], 0.3, delta=0.003)
 
     def test_release_before_vdig_is_negative(self):
         with tempfile.TemporaryDirectory() as folder:
             _, figures, _ = run("vdig_late", self.waves(folder, 0.0, 0.8e-6))
-        self.assertAlmostEqual(figures["release_after_vdig_us"], -0.5, delta=0.003)
+        # RST_N past VIN/2 at 0.9 us, VDIG past half at 1.3 us
+        self.assertAlmostEqual(figures["release_after_vdig_us"], -0.4, delta=0.003)
         self.assertAlmostEqual(figures["vout_max_v"], 0.8, delta=0.002)
 
     def test_no_release_fails(self):
@@ -430,6 +436,12 @@ class VdigLate(unittest.TestCase):
             code, figures, text = run("vdig_late", self.waves(folder, 0.0, 5e-6))
         self.assertEqual(code, 1)
         self.assertIn("RST_N never rose", text)
+
+    def test_no_start_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, text = run("vdig_late", self.waves(folder, 0.0, 1.5e-6, start=False))
+        self.assertEqual(code, 1)
+        self.assertIn("start is not seen", text)
 
     def test_no_vdig_fails(self):
         with tempfile.TemporaryDirectory() as folder:

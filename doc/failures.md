@@ -788,3 +788,24 @@ the strap; either VOUT is sensed at the pin (a sense line from
 the package pin to the comparators: a change to the macro's ports and the
 benches, for a reviewer first) or the strap's I·R (10 mV at 10 mA with 1 Ω)
 is budgeted. The locked mean row (0.775-0.825 V) holds at 787 mV.
+
+## Level shifters in the loop: LOCK lost at slow
+One `level_up` each for HI, LO and RST_N between the window comparators and
+the controller (branch of commit 263cd0c) kept every single-run figure of its
+own checks: cmp_ready 2.35 ns at slow, start-up at tt and slow within 0.01 us
+and 0.01 mV of the runs without it, the load step at tt within 0.08 mV. The
+whole sign-off run of commit 3110c37 (clean-clone CI, 2026-12-24, schematic),
+stopped after its first 28 top-level runs to leave time for a run without the
+shifters, then gave: ripple 7.41 mV at tt (LOCK at 2.36 us) and 6.75 mV at
+fast (LOCK at 2.35 us, N = 5), but at slow LOCK rose at 2.50 us and fell
+again at 4.29 us, so the ripple row had no figure; load step undershoot
+35.08 (tt), 46.84 (slow), 30.03 mV (fast), overshoot at most 11.17 mV; dropout
+0.7875 V (-40 C) and 0.7885 V (125 C); the 20 regulation runs that ended gave
+the same pattern as before (no mean in 7 runs at 0.2 mA). The shift moves one
+near-threshold decision in a run (the load-step reruns of the level-shifter
+work parted at one decision with VOUT a few uV apart), and from there the
+decision sequence differs; at slow the locked segment did not survive the new
+sequence. Burst mode at slow had lost LOCK in the same way in the CI run of
+f0ea4be. Cause in the burst corrections (pending `nlsc_gain`,
+`nlsc_resync`), not in the shifter; the shifter is held back until burst mode
+holds LOCK at slow with it (pending `level_shift`).
