@@ -398,3 +398,132 @@ three precomputed next states at the capturing edge (L1).
        crossing the 13.7 ns is a pulse on HI after a wrong decision, not a
        late one (doc/failures.md, Window comparator at the crossings).
      - ``cmp`` at slow, 125 C (pending ``crossing_cmp_ss125``).
+
+Review of the level shifters and the VDIG-late deck
+----------------------------------------------------
+
+LS1-LS6 come from one reviewer who had no part in ``level_up``, its wiring
+into the top level or ``benches/vdig_late.sp``, and who read them at commit
+9444f13. Every figure is from the schematic, from block runs only: ``signoff
+sim signoff/tinrail.toml level_up`` (slow and fast, VDIG 1.08 and 1.32 V,
+-40 and 125 C) and ``cmp`` (slow, 0.95 V, ``--samples 0``), and plain ngspice
+copies in the reviewer's scratch folder (not committed): the ``level_up``
+deck at the kit's sf, fs and mismatch corners and with a planted leak, a
+``level_up`` deck with short input pulses and VDIG ramps, and a deck of
+``por``, ``ref_ladder`` and the RST_N ``level_up`` with ``vdig_late.sp``'s VIN
+ramp (0.2 us) and VDIG rising from 1.2 us over 0.2, 2 or 20 us. No top-level
+deck was run; ``vdig_late`` itself was not run.
+
+Cases that held: ``level_up`` delay at ss, ff, sf and fs, -40 and 125 C, at
+the crossed supplies, 0.44 ns at most (fall, ss, -40 C, VIN 0.95 V, VDIG
+1.08 V), and 0.42-0.45 ns over six mismatch seeds there; static current
+0.13 uA at most (ff, 125 C, VIN 0.95 V, VDIG 1.32 V; 0.129-0.141 uA over six
+mismatch seeds); with VIN absent and VDIG ramping in 1 ns, 10 ns, 1 us and
+20 us, OUT peaks at 0.40, 0.16, 0.04 and 0.04 V (ss, -40 C; at most 0.12 V at
+ff and sf, 125 C), below VDIG/2 in each; with VIN present, IN low and VDIG
+ramping in 1 ns to 2 us, OUT rises by 0.05 V at most, and with IN high OUT
+follows VDIG. Input pulses up to 0.25 ns high or 0.23 ns low do not reach
+OUT (it moves by 6 mV at most); 0.48 ns high comes out 0.55 ns wide and
+0.45 ns low 0.38 ns, so the duty-cycle distortion is 0.06 ns, and as each
+state is held by its own pull-down (MN1 or MN2 on), no pulse leaves the
+shifter in the wrong state. ``cmp_ready`` pairs HI's falling edge with HI_V's
+and the rising with the rising (the shifter does not invert), and 5 ns less
+the later of 2.193 + 0.455 and 1.746 + 0.328 ns gives the printed 2.352 ns;
+that it reads only the first crossing is pending ``lo_fallback`` already.
+``circuits/tinrail.sp`` is what ``circuits/gen_tinrail.py`` writes. The
+``vdig_late`` tests catch a release figure of the wrong sign or twice its
+size, VDIG's falling edge for its rising one, and a VOUT peak read from VDIG
+on only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - LS1
+     - The POR's VDIG sense (two stacked NMOS gates on VDIG) trips at VDIG
+       0.52-0.58 V (0.517 ff -40 C, 0.537 ss -40 C, 0.576 ff 125 C), and the
+       release delay of about 0.3 us then runs from there. With VDIG rising
+       over 20 us instead of 0.2 us, RST_N is released at VDIG 0.536 V at
+       fast, 1.88 us before VDIG passes half its level (the
+       ``vdig_late_release`` figure would be -1.88 us), and at VDIG 0.562 V
+       at slow (+0.40 us: the row passes with VDIG at 52% of 1.08 V). RST_N_V
+       follows: 0.543 V with VDIG at 0.543 V 0.1 us after the release, a
+       logic 1 to a controller on that supply. Over 2 us the release falls
+       at VDIG 0.73 V (fast) and 0.81 V (slow). ``vdig_late.sp`` ramps VDIG
+       in 0.2 us, shorter than the delay, so it reads the delay and not the
+       sense (release at VDIG's full level, +0.28 us fast, +0.46 us slow).
+     - hazard
+     - Open. A VDIG sense that trips inside VDIG's range against the
+       reference (for example at 0.95 V), not at a threshold voltage, and a
+       release delay counted from it; the release checked on slow VDIG ramps
+       as well (a block deck of POR, ladder and shifter costs 10 s a run),
+       with a row on VDIG's level at RST_N_V's release.
+     - Reviewer's POR-ladder-shifter deck at ss -40 C (0.95/1.08 V) and ff
+       -40 C (1.32/1.32 V), ramps of 0.2, 2 and 20 us; ff 125 C at 20 us.
+   * - LS2
+     - In ``vdig_late`` the controller is powered while VDIG is absent: its
+       input bridges switch at the parameter ``{vdig}/2`` and its output
+       bridges drive ``{vdig}``, and ``board_tail.sp`` keeps CLK and BURST_EN
+       at ``{vdig}`` levels from time 0, so the comparators and the
+       controller are clocked before VDIG exists. As ``level_up``'s output
+       cannot pass its own VDIG (with IN high and VDIG ramping from 20 ns
+       over 200 ns, RST_N_V crossed 0.66 V at 120.2 ns, at VDIG 0.66 V), the
+       deck's controller stays in reset until VDIG reaches half its level
+       whatever the POR does: ``vdig_late_vout`` cannot see a POR that
+       releases early, and only ``vdig_late_release`` guards R10, which LS1
+       defeats with a slower ramp.
+     - flow
+     - Open. CLK and BURST_EN as sources scaled by V(vdig) in
+       ``vdig_late.sp``, and R10's release read where the controller reads
+       it: RST_N_V against the VDIG node, on the slow ramps of LS1.
+     - Reviewer's ``level_up`` deck (ss -40 C, VIN 0.95 V, VDIG 1.32 V),
+       ``benches/board_tail.sp`` and ``circuits/tinrail.sp`` read.
+   * - LS3
+     - ``measure.py vdig_late`` passes when the controller never starts:
+       waves with VOUT at 0 V throughout, VDIG rising at 1.2-1.4 us and RST_N
+       at 1.6 us give exit 0, ``vout_max_v`` 0.0 and
+       ``release_after_vdig_us`` 0.2995, both rows met, although the row
+       says it covers "the start after it". It also reads the VIN-domain
+       RST_N, so an RST_N shifter that never rises passes as well.
+     - flow
+     - Open. Require VOUT to reach the window before the end (else no
+       figure), and read RST_N_V against VDIG/2 for the release.
+     - Reviewer's call of ``measure.main`` on those waves through the
+       ``write`` helper of ``tests/test_measure.py``.
+   * - LS4
+     - The ``vdig_late`` tests step VDIG and RST_N, so neither threshold is
+       tried: the measure with VDIG read at its full level instead of half,
+       or RST_N against VIN or VIN/4 instead of VIN/2, passes every
+       ``VdigLate`` test.
+     - flow
+     - Open. Ramps in the test waves (VDIG over 0.2 us puts its half and
+       full levels 0.1 us apart), known answers at the half levels.
+     - Reviewer's mutants of a copy of ``benches/measure.py`` against
+       ``python3 -m unittest tests.test_measure.VdigLate``.
+   * - LS5
+     - ``level_up``'s ``istatic_ua`` adds the signed VIN and VDIG currents, so
+       a path from VDIG into VIN cancels itself: with 100 kohm from VDIG to
+       VIN at slow (VIN 0.95 V, VDIG 1.32 V) the deck prints ``ivin`` -3.7,
+       ``ivdig`` +3.70 and ``istatic_ua`` 0.00034 uA, and
+       ``level_up_static`` (1 uA) passes with 3.7 uA flowing. The landed
+       shifter has no such path (each supply's current is positive in every
+       run above).
+     - flow
+     - Open. Add the magnitudes of the two supplies' currents.
+     - Reviewer's copy of the ``level_up`` run deck with the resistor added.
+   * - LS6
+     - ``level_up_delay`` is held at VDIG 1.32 V only, on the reason that the
+       PMOS pair is strongest there; that holds for the rising edge (0.296
+       against 0.283 ns), but the falling edge, the slower one, is slower at
+       VDIG 1.08 V: 0.435 against 0.360 ns at slow, VIN 0.95 V (0.237 against
+       0.198 ns at fast), where MP1 lifts XA with less drive. Within 0.7 ns
+       in both; ``cmp`` at slow shifts HI's fall in 0.455 ns.
+     - flow
+     - Open. ``at = {vdd = 0.95, vdig = [1.08, 1.32]}`` on the row.
+     - ``signoff sim signoff/tinrail.toml level_up --corner slow --at
+       vdd=0.95 --at vdig=1.32,1.08`` (and ``--corner fast``); ``cmp`` at slow.
