@@ -72,7 +72,7 @@ with the parts not built.
 
 On transistors, little. `make ripple-nlsc` (the ripple condition with
 BURST_EN = 0 at tt, slow and fast; schematic, commit f6a11dd, 2026-12-24,
-before the level shifters were wired in) gave VOUT p-p of 7.63 (tt),
+the top level of this commit) gave VOUT p-p of 7.63 (tt),
 7.77 (slow) and 7.72 mV (fast), taken from 3.36 us to the end of the
 6.5 us run, the span that the burst-mode figure takes once LOCK has risen at
 about 2.4 us. With burst mode on, the whole sign-off run of commit 7d33a69
