@@ -30,8 +30,10 @@ Converters", IEEE Transactions on Power Electronics, 2020, section II).
 
 ## Results
 
-From `signoff run signoff/tinrail.toml` on the circuits, controller and benches
-of commit 7d33a69 (2026-12-24, 8 cores, 4508 s of wall time and 35,030 CPU-s),
+From `signoff run signoff/tinrail.toml` in the clean-clone CI of commit fe53ae6
+(2026-12-24, empty HOME, 8 cores, 5685 s of wall time and 39,034 CPU-s; the
+whole `.ci/run` 5908 s, exit 0, SIGNOFF OPEN with 21 of 31 items passed), which
+repeated every top-level figure of commit 7d33a69 to the printed digits,
 on the schematic: every block is transistors with estimated wire loads, the
 controller runs through d_cosim, and the top level simulates the schematic
 array (the drawn one is signed off alone, below). Corners: tt (1.1 V, 25 C,
@@ -61,6 +63,8 @@ does not meet.
 | VOUT p-p from 1 us after the step (project) | <= 12 mV | 1.08 (tt), 0.23 (slow), 1.23 mV (fast) | met |
 | VOUT p-p over whole limit cycles, the 36 runs of the mean (project) | <= 12 mV | 0.005-5.12 mV in the 25 runs with a figure | open |
 | overshoot after the release at count 0, the same runs (project) | <= 40 mV | 0.002-28.0 mV, worst at tt, 10 mA, 1.32 V | met |
+| VOUT with VDIG 1 us after VIN, 0.2 mA, slow and fast (project) | <= 0.84 V | 0.639 (slow), 0.797 V (fast) | met |
+| RST_N released after VDIG is past half (project) | >= 0 us | 0.464 (slow), 0.279 us (fast) | met |
 
 The level shifter `level_up` has its own rows (delay at slow with VIN 0.95 V
 and VDIG 1.32 V, static current at the crossed supplies); it is not yet in the
@@ -75,9 +79,9 @@ BURST_EN = 0 at tt, slow and fast; schematic, commit f6a11dd, 2026-12-24,
 the top level of this commit) gave VOUT p-p of 7.63 (tt),
 7.77 (slow) and 7.72 mV (fast), taken from 3.36 us to the end of the
 6.5 us run, the span that the burst-mode figure takes once LOCK has risen at
-about 2.4 us. With burst mode on, the whole sign-off run of commit 7d33a69
-(the same controller) gave 7.41, 7.44 and 7.45 mV with LOCK held to the
-end: 0.2-0.3 mV less at every corner. On the controller bench's tabulated
+about 2.4 us. With burst mode on, the CI run of commit fe53ae6 (the same top
+level and controller) gave 7.41, 7.44 and 7.45 mV with LOCK held to the
+end: 0.21 (tt), 0.33 (slow) and 0.27 mV (fast) less. On the controller bench's tabulated
 plant the two are level: burst on against off 7.36/7.43 (ss), 7.40/7.26 (tt)
 and 7.12/7.18 mV (ff) (`make ctrl-bench`, clean-clone CI of commit 8e11c85, RTL
 on the plant, not transistors). The segment's size and phase do not converge
@@ -203,18 +207,31 @@ To simulate one bench at one corner while designing:
 
 ## Simulation cost
 
-`make sim-cost` (the ripple condition at tt over 3 µs, schematic, commit
-d7875c9, 2026-12-23, four simulations sharing the machine): 204.9 CPU-s per
-simulated µs, 187.5 accepted time points per clock, 26.2% of time points
-rejected, 3.18 Newton iterations each, from ngspice's own accounting, with
-gear integration, reltol 1e-3, KLU and chgtol 5e-16.
+`make cost-table` in the clean-clone CI of commit fe53ae6 (2026-12-24, 8 cores,
+eight runs at a time; schematic; ngspice's own transient time; vdig_late's two
+runs, 2.6 us each, are not in its deck list):
 
-The whole `signoff run signoff/tinrail.toml` on commit 7d33a69 (2026-12-24,
-8 cores, the machine shared with block work) took 4508 s of wall time and
-35,030 CPU-s: over the 45 minutes budgeted (pending `cpu_budget`). The ripple
-runs are now 6.5 us and the regulation runs 1.6 us; every top-level run
-reached its end. The clean-clone CI of commit 8e11c85 (2026-12-24, the same top-level
-circuits and controller, plus level_up and the layout; empty HOME) took 5334 s and 42,151 CPU-s for the
-tinrail run and 5534 s for the whole `.ci/run`, inside the 120-minute stop but
-not the 45-minute budget. The CI run of 2026-12-23 (commit f0ea4be, the earlier
-controller) had taken 3044 s and 23,993 CPU-s.
+| deck | corner | runs | simulated us | CPU-s | CPU-s per us |
+|---|---|---|---|---|---|
+| dropout | slow | 2 | 4.00 | 1312 | 328 |
+| iq | tt | 1 | 1.80 | 501 | 278 |
+| loadstep | fast | 1 | 2.85 | 781 | 274 |
+| loadstep | slow | 1 | 2.85 | 859 | 301 |
+| loadstep | tt | 1 | 2.85 | 794 | 278 |
+| regulation | fast | 12 | 19.20 | 5673 | 295 |
+| regulation | slow | 12 | 19.20 | 5984 | 312 |
+| regulation | tt | 12 | 19.20 | 6530 | 340 |
+| ripple | fast | 1 | 6.50 | 2154 | 331 |
+| ripple | slow | 1 | 6.50 | 2198 | 338 |
+| ripple | tt | 1 | 6.50 | 2126 | 327 |
+| startup | fast | 2 | 5.60 | 2201 | 393 |
+| startup | slow | 2 | 5.60 | 2062 | 368 |
+| startup | tt | 2 | 5.60 | 1949 | 348 |
+| all | | 51 | 108.25 | 35124 | 324 |
+
+The whole tinrail run took 5685 s and 39,034 CPU-s against the 45 minutes
+budgeted (pending `cpu_budget`; doc/failures.md has the attempts). The 51
+top-level runs that the rows ask for come to 108 simulated us; at 324 CPU-s
+per us that is 35,100 CPU-s before the block benches, so the budget needs the
+cost per us about halved. With the drawn array extracted one regulation run
+cost 1.29 times the schematic's (pending `layout`).
