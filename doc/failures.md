@@ -809,3 +809,13 @@ sequence. Burst mode at slow had lost LOCK in the same way in the CI run of
 f0ea4be. Cause in the burst corrections (pending `nlsc_gain`,
 `nlsc_resync`), not in the shifter; the shifter is held back until burst mode
 holds LOCK at slow with it (pending `level_shift`).
+
+## Locked load fall at tt: burst mode never locked at 6 mA
+`make fall-tt` (commit f6a11dd, the top level of the CI run of fe53ae6,
+schematic, 2026-12-24, one run): LOCK stayed low over the 5 us at 6 mA, so
+the case of the fall while locked did not run (the measure says so and prints
+no figure). VOUT, read from the run's waves, rose to 863 mV after the fall to
+0.2 mA at 5.0-5.1 us and was back within 25 mV of 0.8 V about 1 us later. At
+6 mA the ripple spans fewer turning points of the count than learning needs,
+as on the controller bench's plant at ss and tt (README, `make fall-tt` row).
+Open (pending `fall_tt`, `load_release`).
