@@ -11,7 +11,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
+.PHONY: datasheet-plots all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
 
 all: rtl netlists-check
 
@@ -110,6 +110,13 @@ $(VENV)/bin/python:
 sim: rtl $(VENV)/bin/python
 	signoff sim signoff/tinrail.toml ripple --corner tt
 	$(VENV)/bin/python benches/plot_ripple.py $(BUILD)/signoff/tinrail.sim.ripple/spec/ripple/tt_*/waves.txt doc/ripple_tt.png "ripple condition, tt, schematic (make sim)"
+
+# The datasheet's main curves from the run folders of the last whole `signoff run`
+# (make signoff), or of another run's folder: make datasheet-plots DS_SPEC=... DS_LABEL=...
+DS_SPEC  ?= $(BUILD)/signoff/tinrail/spec
+DS_LABEL ?= schematic, signoff run at $(shell git rev-parse --short HEAD)
+datasheet-plots: $(VENV)/bin/python
+	$(VENV)/bin/python benches/plot_datasheet.py $(DS_SPEC) doc "$(DS_LABEL)"
 
 # Ripple with BURST_EN = 0 at every corner, beside the burst-mode figures of CI: what NLSC buys
 ripple-nlsc: rtl

@@ -735,6 +735,7 @@ is 32,000-49,000 CPU-s before any block bench. Attempts:
 | simulator settings (gear, reltol 1e-3, KLU, chgtol 5e-16; the looser sets stopped with "timestep too small") | 205-273 CPU-s per us alone, the cheapest setting that ran every deck to its end | tool notes' table; `make sim-cost` |
 | one-inverter gate buffers in place of three | 1030 to about 170 CPU-s per us | tool notes' table |
 | cmp bench's offset ramp at a 0.5 ns step limit in place of 20 ps | the seven tt runs of the bench in 169 s of wall time against 346 s | `signoff sim ... cmp --corner tt --samples 5`, 2026-12-24 |
+| `trtol` 15 and 30 in the simulator options | no effect: 31,432 accepted and 11,018 rejected timepoints in both, the same as CI's run with the landed options, since ngspice sets trtol to 1 once XSPICE devices (the d_cosim controller, its bridges) are in the netlist | `signoff sim` of a copy of signoff/tinrail.toml with the option added, regulation at tt, 10 mA, VIN 1.0 V, sample 1, commit c9c39d5, 2026-12-24 (669 and 653 CPU-s against 577 in CI, on a busier machine) |
 
 The budget needs about half the present CPU-s per simulated us; the
 regulation runs cannot be shorter while the light-load limit cycle takes about
@@ -819,3 +820,67 @@ no figure). VOUT, read from the run's waves, rose to 863 mV after the fall to
 6 mA the ripple spans fewer turning points of the count than learning needs,
 as on the controller bench's plant at ss and tt (README, `make fall-tt` row).
 Open (pending `fall_tt`, `load_release`).
+
+## Controller's one-clock path at slow: 17 to 130 ns against 10 ns
+The RTL changes below were made and run on the controller bench only; no
+transistor bench has run them, so the landed controller is still that of
+commit c9c39d5 (worst slack -127.7 ns at slow by this check), and the
+changes wait for the ripple runs at every corner and a reviewer's reading.
+The check itself (`flow/sta_check.sh`) is held back with them.
+The controller computes its next state for each of the three decisions in one
+clock, and HI and LO select one at the capturing edge. Synthesised with yosys
+onto the slow corner's cells (1.08 V, 125 C) and timed with OpenSTA at 100 MHz
+with a 5% derate and HI and LO 3 ns after CLK falls (`flow/sta_check.sh slow`,
+abc with buffering and sizing, no placement or wires; figures below from runs
+on 2026-12-24), the worst setup slack was -127.7 ns at commit c9c39d5: the
+reload's divider (the excursion mean, a 22-bit sum over its clock count), the
+burst corrections' two dividers by the ramp's length, the loop law, burst mode,
+the fine count's handover and the thermometer decode lay in one path. HI and
+LO reached a flip-flop with -1.10 ns of slack, since synthesis folded the
+select into the next-state logic.
+
+Fixes so far, each with the latency it adds:
+
+| change | latency added | slow setup slack after it |
+|---|---|---|
+| excursion mean divided two clocks ahead, from the sum and count that fix it (exact: same quotient) | none | not timed alone |
+| segment size: the clipped quotient enters only through comparisons, made on products of the length and the bound | none | not timed alone |
+| ramp mean by a serial divider, 7 bits a clock, then the lag and the re-timing of the running ramp | 7 clocks on the phase correction | -31.1 ns with the three, HI/LO -1.31 ns (RTL of commit 3b57e55 with the select flattened into the rest) |
+| HI and LO select the next state in a block of its own (`ctrl_pick`) | none | -30.2 ns (commit 3b57e55); HI/LO +0.05 ns |
+| burst mode reads the loop law's change of the count a clock late | 1 clock on the slew-rate detector and the turning-point tracker | -17.1 ns (RTL of commit 0a3704f); HI/LO +0.05 ns |
+| burst mode takes its segment, base and the kick a clock late too, and LEAD counts the clock (11) | none beyond the clock above | -17.0 ns (commit 2490a1e); HI/LO +0.04 ns |
+
+At the fast cells (1.32 V, -40 C, `flow/sta_check.sh fast`) the worst setup
+slack went from -49.3 ns (commit c9c39d5) to -1.75 ns (commit 0a3704f) and
+-1.72 ns (commit 2490a1e), and HI/LO's from +0.63 to +1.19 and +1.18 ns. The
+reset's release shows -15.4 ns (slow) and -1.48 ns (fast) of recovery at
+2490a1e (-9.8 ns and +1.05 ns at c9c39d5, with fewer flip-flops): its net
+drives every flip-flop unbuffered, since the check has no repair step. With HI
+and LO 5 ns after CLK falls instead of 3, no time is left before the capturing
+edge, and HI/LO's slack at slow is -1.95 ns (the netlist of 0a3704f, OpenSTA
+alone).
+
+Controller bench (`make ctrl-bench`, one run of each RTL):
+
+| RTL | checks passed ss/tt/ff | burst mode's ripple ss/tt/ff (BURST_EN = 0: 7.43/7.26/7.18 mV) |
+|---|---|---|
+| commit c9c39d5 | 75/74/76 | 7.36/7.40/7.12 mV |
+| commit 3b57e55 (dividers out, select apart) | 75/74/76, the same checks | 7.17/7.27/7.01 mV |
+| commit 0a3704f (burst mode reads a clock late) | 75/74/76; at ff ff_ripple_pp, listed, misses and ff_ripple_stop, listed, passes | 7.20/7.67/7.41 mV |
+| 0a3704f with LEAD 11 (not kept) | 75/73/76; tt_ripple_stop, listed, misses | 6.96/7.37/7.62 mV |
+| 0a3704f with LEAD 9 (not kept) | 75/72/76, tt_ripple_no_flag failed | 7.36/7.38/7.57 mV |
+| commit 2490a1e (the sum of one clock, LEAD 11) | 76/74/77; ss_ripple_stop, ff_ripple_stop and ff_ripple_1_to_0.96MHz, listed, pass, ff_ripple_pp, listed, misses | 6.89/7.34/7.62 mV |
+
+Reading the loop law a clock late cost burst mode 0.3-0.4 mV at tt and ff
+while the segment and the kick were still read at once; taking those a clock
+late as well, so that the tracked sum is one of a clock, and counting that
+clock in LEAD gave back tt and ss, but ff's ripple with burst mode stays
+0.5 mV above c9c39d5's and 0.44 mV above BURST_EN = 0 (pending `nlsc_gain`).
+
+In one run with every block kept apart (no flattening, commit 3b57e55, worst
+slack -35.6 ns), the path split as the loop law's change of the count 15 ns,
+burst mode 14 ns, the fine count's handover 6 ns and the decode 8 ns; reading
+the loop law a clock late took burst mode out of it. What is left is the loop
+law's own chain, the handover and the decode behind it. Registering HI and
+LO, or the decode, adds a clock between a decision and the array, which
+overshot 40-120 mV (above, coarse runs). Open (pending `ctrl_timing`).
