@@ -11,7 +11,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
+.PHONY: all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-transistor model-params model-sweeps sweep-load sweep-vin sweep-amplitude sweep-frequency sweep-burst logic-bench sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
 
 all: rtl netlists-check
 
@@ -78,7 +78,7 @@ ctrl-bench: $(BUILD)/tb/ctrl_tb.vvp
 ctrl-bugs:
 	tests/cases/ctrl_bugs/run.sh $(BUILD)
 
-# Tests of the bench measurements
+# Tests of the bench measurements, the model bench's and the logic bench's parsing
 test-measure:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
@@ -100,16 +100,65 @@ cost-table:
 	@echo "== top-level simulation cost"
 	@$(PYTHON) benches/sim_cost.py --table $(foreach deck,$(TOP_DECKS),$(wildcard $(BUILD)/signoff/tinrail/spec/$(deck)/*/run.log))
 
-check: all lint ctrl-bench ctrl-bugs test-measure signoff cost-table pending
+check: all lint ctrl-bench ctrl-bugs logic-bench test-measure signoff cost-table pending
 
 # Ripple at tt with a plot of VOUT and LOCK
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet matplotlib
 
-sim: rtl $(VENV)/bin/python
+# The real-number model (Icarus) with the parameters of one corner, from model/params/
+MODEL_CORNER ?= tt
+MODEL_SRC    := model/tinrail_model.sv model/model_tb.sv
+MODEL_VVP    := $(BUILD)/model/model_$(MODEL_CORNER).vvp
+
+$(MODEL_VVP): $(RTL) $(MODEL_SRC) model/params/$(MODEL_CORNER)/tinrail_params.svh
+	mkdir -p $(BUILD)/model
+	iverilog -g2012 -I model/params/$(MODEL_CORNER) -o $@ $(RTL) $(MODEL_SRC) 2> $(BUILD)/model/iverilog.log \
+	  || (grep -v 'sorry: constant selects' $(BUILD)/model/iverilog.log; exit 1)
+
+# The model at the ripple condition, burst mode on, in seconds: the ripple figure as
+# benches/measure.py takes it, and a plot of VOUT and LOCK
+sim: $(MODEL_VVP) $(VENV)/bin/python
+	vvp -n $(MODEL_VVP) +waves=$(BUILD)/model/sim_$(MODEL_CORNER).txt | grep -v '^model/'
+	$(PYTHON) benches/measure.py ripple $(BUILD)/model/sim_$(MODEL_CORNER).txt
+	$(VENV)/bin/python benches/plot_ripple.py $(BUILD)/model/sim_$(MODEL_CORNER).txt $(BUILD)/model/ripple_model_$(MODEL_CORNER).png \
+	  "ripple condition, $(MODEL_CORNER), real-number model (make sim)"
+
+# The transistors' ripple deck at tt, and doc/ripple_tt.png of VOUT and LOCK (about 36 CPU-min)
+sim-transistor: rtl $(VENV)/bin/python
 	signoff sim signoff/tinrail.toml ripple --corner tt
-	$(VENV)/bin/python benches/plot_ripple.py $(BUILD)/signoff/tinrail.sim.ripple/spec/ripple/tt_*/waves.txt doc/ripple_tt.png "ripple condition, tt, schematic (make sim)"
+	$(VENV)/bin/python benches/plot_ripple.py $(BUILD)/signoff/tinrail.sim.ripple/spec/ripple/tt_*/waves.txt doc/ripple_tt.png "ripple condition, tt, schematic (make sim-transistor)"
+
+# The model's parameter files from the block runs at each corner (bench model_params)
+MODEL_CORNERS := tt slow fast
+model-params:
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/tinrail.toml model_params --corner $$corner --samples 0 -j 2 --out $(BUILD)/model_params/$$corner || exit 1; \
+	  mkdir -p model/params/$$corner; \
+	  cp $(BUILD)/model_params/$$corner/spec/model_params/$$corner/params/tinrail_params.svh model/params/$$corner/ || exit 1; \
+	done
+
+# The model over one condition at a time, the others at the ripple condition; a table each
+SWEEP := $(PYTHON) model/sweep.py $(MODEL_VVP)
+sweep-load: $(MODEL_VVP)
+	$(SWEEP) $(BUILD)/model/sweep_load.md iload 0.2e-3 0.5e-3 1e-3 2e-3 5e-3 10e-3
+sweep-vin: $(MODEL_VVP)
+	$(SWEEP) $(BUILD)/model/sweep_vin.md vin 1.0 1.1 1.2 1.3
+sweep-amplitude: $(MODEL_VVP)
+	$(SWEEP) $(BUILD)/model/sweep_amplitude.md ripple_pp 0.02 0.035 0.05 0.065 0.08
+sweep-frequency: $(MODEL_VVP)
+	$(SWEEP) $(BUILD)/model/sweep_frequency.md ripple_hz 0.3e6 0.5e6 1e6 2e6 3e6
+sweep-burst: $(MODEL_VVP)
+	$(SWEEP) $(BUILD)/model/sweep_burst.md burst 1 0
+model-sweeps: sweep-load sweep-vin sweep-amplitude sweep-frequency sweep-burst
+
+# The controller's self-checking bench around the model: every failed check is printed and
+# counted; a failed check not listed in tests/cases/logic_known_misses.txt fails the target
+logic-bench:
+	@mkdir -p $(BUILD)/logic
+	@benches/logic_bench.sh $(BUILD)/logic | tee $(BUILD)/logic/summary.txt; test $${PIPESTATUS[0]} -eq 0
+	@grep -q '^unlisted_failures = 0$$' $(BUILD)/logic/summary.txt || { echo "a failed check is not listed"; exit 1; }
 
 # Ripple with BURST_EN = 0 at every corner, beside the burst-mode figures of CI: what NLSC buys
 ripple-nlsc: rtl
