@@ -31,9 +31,10 @@ MODEL = ["model/tinrail_model.sv", "model/model_tb.sv"]
 FINE_W, COARSE_W = 0.7, 5.6
 VREF = 1.2
 T_POR_NS = 14.0      # RST_N's release in the ripple deck: 7-21 ns over corners and VIN
-MAX_JOBS = 2
-FIT_SPAN = 0.1       # the unit law is fitted within VIN +-0.1 V of the corner's VIN
-FIT_VSD = (0.05, 0.45)
+MAX_JOBS = int(os.environ.get("MODEL_BENCH_JOBS", "2"))   # ngspice runs at a time
+FIT_SPAN = 0.1       # the unit law is fitted within VIN +-0.1 V of the corner's VIN,
+FIT_VOUT = (0.65, 0.95)   # VOUT 0.65-0.95 V about the regulated 0.8 V,
+FIT_VSD = 0.05            # and VSD from 0.05 V
 FIT_WORST = 0.10     # largest relative error of the fit that the bench accepts
 
 
@@ -88,16 +89,15 @@ def read_iv(path):
 
 def fit_unit(points, vdd):
     """K, VT and THETA of i = K (VIN - VT - VSD/2) VSD / (1 + THETA (VIN - VT)), fitted
-    within VIN vdd +-0.1 V and VSD 0.05-0.45 V by least relative squares (a grid over VT and
-    THETA, K in closed form), and the worst relative error there."""
-    use = [(v, s, i) for v, s, i in points
-           if abs(v - vdd) <= FIT_SPAN + 1e-9 and FIT_VSD[0] - 1e-9 <= s <= FIT_VSD[1] + 1e-9 and s < v - 0.2]
+    within VIN vdd +-0.1 V, VOUT 0.65-0.95 V and VSD from 0.05 V by least relative squares
+    (a grid over VT and THETA, K in closed form), and the worst relative error there."""
+    use = fit_points(points, vdd)
     if len(use) < 10:
         raise BenchError(f"{len(use)} I-V points within the fit's span around VIN {vdd} V")
     best = None
     for a in range(0, 601, 2):
         vt = 0.2 + a * 0.001
-        if vdd - FIT_SPAN - vt <= FIT_VSD[1] / 2:
+        if vdd - FIT_SPAN - vt <= 0.1:
             break
         for b in range(0, 101):
             theta = b * 0.02
@@ -109,6 +109,12 @@ def fit_unit(points, vdd):
     _, k, vt, theta = best
     worst = max(abs(k * ((v - vt) - s / 2) * s / (1 + theta * (v - vt)) / i - 1) for v, s, i in use)
     return {"k": k, "vt": vt, "theta": theta, "worst": worst}
+
+
+def fit_points(points, vdd):
+    return [(v, s, i) for v, s, i in points
+            if abs(v - vdd) <= FIT_SPAN + 1e-9 and FIT_VOUT[0] - 1e-9 <= v - s <= FIT_VOUT[1] + 1e-9
+            and s >= FIT_VSD - 1e-9]
 
 
 def unit_current(law, v_in, v_sd):
@@ -227,8 +233,7 @@ def derive(results, base, vdd):
     # One VT and THETA for both units (same length and gate drive): the coarse unit's, with
     # the fine unit's K refitted to them
     vt, theta = coarse["vt"], coarse["theta"]
-    fine_points = [(v, s, i) for v, s, i in read_iv(base / "unit_iv" / "unit_iv_fine.txt")
-                   if abs(v - vdd) <= FIT_SPAN + 1e-9 and FIT_VSD[0] - 1e-9 <= s <= FIT_VSD[1] + 1e-9]
+    fine_points = fit_points(read_iv(base / "unit_iv" / "unit_iv_fine.txt"), vdd)
     shapes = [((v - vt) - s / 2) * s / (1 + theta * (v - vt)) / i for v, s, i in fine_points]
     k_fine = sum(shapes) / sum(x * x for x in shapes)
     array = results["array"][0]
