@@ -68,9 +68,9 @@ does not meet.
 
 The level shifter `level_up` has its own rows (delay at slow with VIN 0.95 V
 and VDIG 1.32 V, static current at the crossed supplies); it is not yet in the
-top level. The real-number model, the controller's logic bench, reset test and
-flow are not built yet; their rows stand in `signoff/pending`, which CI prints
-with the parts not built.
+top level. The real-number model and the controller's bench around it are in
+Real-number model below; the reset test and the flow are not built yet. Their
+rows stand in `signoff/pending`, which CI prints with the parts not built.
 
 ### What NLSC buys
 
@@ -89,6 +89,140 @@ closely enough to keep VOUT off the thresholds; with the segment right, which
 the plant showed once at tt, VOUT held within 2 mV for a period
 (doc/failures.md), so the 6 mV stretch row is within the method's reach but
 not yet met.
+
+## Real-number model
+
+`model/tinrail_model.sv` is the macro on its board in real-number SystemVerilog,
+run in Icarus Verilog 13 (`iverilog -g2012`, which takes the real ports and the
+controller RTL as it is); the controller inside it is `tinrail_ctrl` itself.
+Its ports are VIN (the buck's output, V), ILOAD (A), CLK, BURST_EN, VOUT (the
+package pin, V) and LOCK. It reads as its equations:
+
+| part | equation | parameters, from |
+|---|---|---|
+| switch unit | i = K (VIN - VT - VSD/2) VSD / (1 + THETA (VIN - VT)), fine and coarse | K_FINE, K_COARSE, VT, THETA: least squares over one unit's DC run (`model/unit_iv.sp`) within VIN +-0.1 V of the corner's and VOUT 0.65-0.95 V |
+| gate buffers | a unit conducts T_ON after its line rises, stops T_OFF after it falls | `benches/array.sp` ton_ns, toff_ns |
+| window comparator | HI = VOUT_port > VREF_H + OFFSET, LO = VOUT_port < VREF_L + OFFSET, decided on CLK's fall and seen T_RES later; cleared to "below" in reset | `benches/cmp.sp` offset_mv, resolve_ns; `benches/ladder.sp` vref_h_v, vref_l_v |
+| board | VIN_core = VIN - 1.1 ohm i_array; VOUT_port = VOUT + 1 ohm i_array; C dvc/dt = i_array - ILOAD; VOUT = vc + ESR (i_array - ILOAD) | `benches/board_head.sp`, `board_tail.sp`: 0.1 + 1 ohm, 1 ohm strap, 4.7 nF, 50 mOhm |
+
+The node steps by forward Euler every 0.5 ns, against a time constant of at
+least 45 ns (4.7 nF on 9.5 ohm with every unit on at slow), so the step is
+stable by a factor of 90; the straps' 1 pF (1 ps) are left out. Also left out:
+VDIG, the comparators' VIN current (29 uA), unit leakage, the gate buffers'
+charge, reverse conduction, the POR (RST_N rises at 14 ns, inside the decks'
+7-21 ns) and the thresholds' soft start.
+
+The bench `model` in `signoff/tinrail.toml` (`model/model_bench.py model`) runs
+the array, cmp, ladder and unit DC decks at the corner through `$SIGNOFF_HEADER`
+and `$SIGNOFF_NETLIST`, writes `tinrail_params.svh`, runs the model at the ripple
+condition with burst mode on and off, runs `benches/ripple.sp` on transistors
+beside them (two ngspice runs at a time), and prints ripple_err_mv, toggle_ratio
+and both CPU-s per simulated us. `model_params` runs the block decks alone;
+`make model-params` writes `model/params/{tt,slow,fast}/tinrail_params.svh`
+with it (generated; their first lines say so).
+
+Expected beside the equations (tt, VIN 1.1 V, 2 mA), against the model:
+
+| figure | expected | model (`make sim`, tt parameters, commit 73443bb) |
+|---|---|---|
+| fine unit at VSD 0.3 V | 71 uA (tabulated plant) | 72 uA (law), 0.7 % off the array deck's own |
+| coarse over fine | 7.85 | 7.85 |
+| fine units for 2 mA | 28 | 27.8 (2 mA over the law's 72 uA) |
+| VOUT ripple, uncorrected | 10.6 mV (0.4 mA p-p parabola on 4.7 nF) | held to 6.69 mV p-p by the loop |
+| mean VOUT at the pin | (0.797 + 0.803)/2 - 2 mV strap = 0.798 V | 1.36 mV off 0.8 V (measure.py's vout_err_mv, last two periods) |
+| LOCK | about 2.4 us (transistors 2.36-2.40 us) | 2.84 us |
+| CPU per simulated us | about 1000 times less than the transistors' 327 s | 0.15 s (0.99 s user for 6.5 us) |
+
+### Model against transistors
+
+`signoff sim signoff/tinrail.toml model --corner tt -j 2` (commit 2e7540a,
+2026-12-24, the row's VIN 1.1 V and 2 mA; the model with the first fit of the
+unit law, VOUT 0.4-1.3 V, worst 5.2 % off its points; transistors: the schematic
+top level, the controller through d_cosim):
+
+| figure | model | transistors |
+|---|---|---|
+| VOUT p-p from one period after LOCK to the end (measure.py's ripple) | 6.774 mV | 7.412 mV |
+| LOCK | 2.305 us | 2.356 us |
+| ripple_err_mv (row model_ripple, at most 3 mV) | 0.638 mV, met | |
+| switch toggles per ripple period, 3.5-6.5 us, burst on / off | 95.0 / 179.3 | |
+| toggle_ratio (row model_toggles, stretch, at most 0.99) | 0.530, met | |
+| CPU-s per simulated us | 0.202 (both model runs, Icarus) | 358.4 (ngspice's transient time, 2330 s for 6.5 us) |
+
+With the fit of the committed parameters (VOUT 0.65-0.95 V, doc/failures.md)
+the model gives 6.688 mV, LOCK at 2.835 us, and 125.7 / 177.3 toggles per
+period, a ratio of 0.709 (`make sim` and the same model with BURST_EN = 0,
+commit 73443bb): 0.724 mV from the transistors' 7.412 mV of the run above, a
+difference taken by hand across the two runs, not printed by the bench. The
+bench has not run at slow or fast, where its rows also stand (one transistor
+run of about 36 CPU-min each).
+
+### The model over each condition
+
+`make model-sweeps` (model, tt parameters of `model/params/tt`, commit 8dbb9e9,
+2026-12-24): one condition moved at a time from the ripple condition (VIN 1.1 V,
+2 mA, 50 mV p-p at 1 MHz, burst mode on); each run lasts 8 ripple periods after
+2 us (at least 6.5 us), and p-p, mean and toggles are taken over its last three
+whole periods, which differ from the ripple row's span.
+
+| ripple (mV p-p) | VOUT p-p (mV) | mean VOUT - 0.8 V (mV) | toggles per period | LOCK (us) |
+|---|---|---|---|---|
+| 20 | 6.19 | -1.51 | 80.0 | never |
+| 35 | 6.40 | -1.39 | 86.7 | 2.40 |
+| 50 | 6.39 | -1.55 | 77.0 | 2.84 |
+| 65 | 6.76 | -1.72 | 188.7 | never |
+| 80 | 7.15 | -2.03 | 224.0 | never |
+
+| BURST_EN | VOUT p-p (mV) | mean VOUT - 0.8 V (mV) | toggles per period | LOCK (us) |
+|---|---|---|---|---|
+| 1 | 6.39 | -1.55 | 77.0 | 2.84 |
+| 0 | 6.68 | -1.87 | 178.0 | never |
+
+| ripple frequency (MHz) | VOUT p-p (mV) | mean VOUT - 0.8 V (mV) | toggles per period | LOCK (us) |
+|---|---|---|---|---|
+| 0.3 | 6.64 | -1.62 | 221.7 | 5.79 |
+| 0.5 | 6.49 | -1.34 | 171.0 | 3.51 |
+| 1 | 6.39 | -1.55 | 77.0 | 2.84 |
+| 2 | 6.23 | -1.92 | 36.0 | never |
+| 3 | 3.77 | -0.90 | 16.7 | never |
+
+| load (mA) | VOUT p-p (mV) | mean VOUT - 0.8 V (mV) | toggles per period | LOCK (us) |
+|---|---|---|---|---|
+| 0.2 | 2.01 | +1.18 | 50.0 | never |
+| 0.5 | 6.43 | -0.76 | 50.0 | never |
+| 1 | 6.52 | -0.63 | 94.0 | never |
+| 2 | 6.39 | -1.55 | 77.0 | 2.84 |
+| 5 | 7.30 | -4.73 | 313.3 | never |
+| 10 | 16.79 | -9.98 | 235.3 | never |
+
+| VIN centre (V) | VOUT p-p (mV) | mean VOUT - 0.8 V (mV) | toggles per period | LOCK (us) |
+|---|---|---|---|---|
+| 1 | 6.88 | -1.80 | 164.0 | never |
+| 1.1 | 6.39 | -1.55 | 77.0 | 2.84 |
+| 1.2 | 6.47 | -1.70 | 115.0 | 2.40 |
+| 1.3 | 6.84 | -2.41 | 133.0 | never |
+
+At 10 mA the pin's mean sits 10 mV low: the loop holds the sensed port in the
+window and the 1 ohm strap drops 10 mV (pending `vout_sense`); VOUT also spans
+16.8 mV there over the last three periods, more than the 12 mV that the ripple
+row allows at 2 mA (no row states the ripple at 10 mA, and no transistor run
+of it was made). LOCK comes and goes with small changes of the condition (35
+and 50 mV lock, 20, 65 and 80 mV do not; 1.2 V locks and loses it), and with
+the fit: LOCK at 2.84 us with these parameters, 2.31 us with the first fit
+(doc/failures.md).
+
+### The controller's bench around the model
+
+`benches/logic_bench.sh` runs `tb/logic_tb.sv`, the checks of `tb/ctrl_tb.sv`
+with the model as the plant (tt parameters), in Icarus, and prints
+`failures = N` (every failed check, listed or not) and their names; `make
+logic-bench` fails on a failed check that `tests/cases/logic_known_misses.txt`
+does not list. At commit 8dbb9e9 (2026-12-24): 53 passed, 12 failed, all 12
+listed with their reasons (the resynchronisation and segment-phase checks that
+miss on the tabulated plant too, the recoveries into 10 mA, the locked falls,
+one slew-rate flag under the ripple, burst mode's ripple 6.71 against 6.68 mV
+without, and the DC step check at 1.5 mA that saw no excursion). The start-up
+cases do not run there: the model has no soft start of the thresholds.
 
 ## Controller
 
@@ -165,7 +299,8 @@ and the POR holds RST_N low while VDIG is absent.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `sw_array.sp` and `tinrail.sp` are generated by the scripts beside them |
 | `rtl/` | the controller (`ctrl_pkg.sv` state, `ctrl_loop.sv` loop law, `ctrl_burst.sv` slew-rate detector and burst mode, `tinrail_ctrl.sv` top) and its d_cosim wrapper |
-| `tb/` | the controller bench on a behavioural plant, and `gen_plant.py`, which tabulates the plant's unit currents from the kit |
+| `tb/` | the controller bench on a behavioural plant, and `gen_plant.py`, which tabulates the plant's unit currents from the kit; `logic_tb.sv`, the same checks around the real-number model |
+| `model/` | the real-number model (`tinrail_model.sv`), its ripple bench (`model_tb.sv`), the unit DC deck, the model bench (`model_bench.py`), the sweeps (`sweep.py`) and the generated parameter files of each corner (`params/`) |
 | `benches/` | ngspice decks, and `measure.py`, which prints the top-level figures from the waveforms each deck writes |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurements; `tests/cases/` holds their inputs, `tests/faults/` the planted layout fault |
@@ -181,8 +316,8 @@ means that everything that failed stands in `signoff/pending`.
 
 The test command is `make check`. It checks the generated netlists, lints the
 RTL, runs the controller bench at three plants, the planted controller bugs
-(each a patch applied to a copy, whose named check must fail) and the
-measurement tests, then
+(each a patch applied to a copy, whose named check must fail), the controller's
+bench around the model and the measurement tests, then
 runs `signoff run` on every configuration in `signoff/`, printing its wall and
 CPU time, and prints `signoff/pending`. `.ci/run` installs the Debian packages
 that it uses, builds from source and calls `make check`.
@@ -193,10 +328,14 @@ that it uses, builds from source and calls `make check`.
 | `make netlists` | regenerates `circuits/sw_array.sp` and `circuits/tinrail.sp` |
 | `make ctrl-bench` | controller against the behavioural plant at ss, tt and ff unit currents; cases that fail and stay in are listed in `tests/cases/ctrl_known_misses.txt` |
 | `make ctrl-bugs` | each deliberate test bug in `tests/cases/ctrl_bugs/` applied to a copy of the controller: its named check must fail |
-| `make test-measure` | tests of `benches/measure.py`, `benches/sim_cost.py` and `benches/crossings.py` |
+| `make test-measure` | tests of `benches/measure.py`, `benches/sim_cost.py`, `benches/crossings.py`, `benches/logic_count.py`, `model/model_bench.py` and `model/sweep.py` |
 | `make layout` | the switch array's GDS in `build/layout/`, with Magic's own DRC count, which must be 0 |
 | `make layout-png` | `doc/sw_array_layout.png` from that GDS, with KLayout's Python module |
-| `make sim` | the ripple deck at tt, and `doc/ripple_tt.png` of VOUT and LOCK |
+| `make sim` | the real-number model at the ripple condition (tt parameters; `MODEL_CORNER=slow` or `fast` for the others), its ripple figure and `build/model/ripple_model_tt.png` of VOUT and LOCK, in seconds |
+| `make sim-transistor` | the ripple deck at tt on transistors, and `doc/ripple_tt.png` of VOUT and LOCK (about 36 CPU-min) |
+| `make model-params` | the block runs of bench `model_params` at tt, slow and fast, and the model's parameter files `model/params/CORNER/tinrail_params.svh` |
+| `make model-sweeps` | the model over load 0.2-10 mA, VIN centre 1.0-1.3 V, ripple 20-80 mV p-p, ripple 0.3-3 MHz and burst mode on and off (`sweep-load`, `sweep-vin`, `sweep-amplitude`, `sweep-frequency`, `sweep-burst`), a table each in `build/model/` |
+| `make logic-bench` | the controller's checks around the model (`benches/logic_bench.sh`); fails on a failed check not listed in `tests/cases/logic_known_misses.txt` |
 | `make sim-cost` | CPU-s per simulated us of the ripple condition at tt |
 | `make ripple-nlsc` | the ripple deck with BURST_EN = 0 at every corner (outside CI), beside CI's burst-mode figures |
 | `make fall-tt` | the locked 6 to 0.2 mA load fall at tt on transistors (outside CI); on the controller bench's plant burst mode does not lock at 6 mA at ss and tt with the half-width fine units (ff locks, N = 13), so that bench runs the fall from 3 mA as well |
@@ -228,6 +367,10 @@ runs, 2.6 us each, are not in its deck list):
 | startup | slow | 2 | 5.60 | 2062 | 368 |
 | startup | tt | 2 | 5.60 | 1949 | 348 |
 | all | | 51 | 108.25 | 35124 | 324 |
+
+The real-number model runs the 6.5 us ripple condition in about 1 s of CPU
+(0.202 CPU-s per simulated us over both of the bench's model runs, commit
+2e7540a), against 358.4 CPU-s per us for the transistor run of that bench.
 
 The whole tinrail run took 5685 s and 39,034 CPU-s against the 45 minutes
 budgeted (pending `cpu_budget`; doc/failures.md has the attempts). The 51

@@ -819,3 +819,18 @@ no figure). VOUT, read from the run's waves, rose to 863 mV after the fall to
 6 mA the ripple spans fewer turning points of the count than learning needs,
 as on the controller bench's plant at ss and tt (README, `make fall-tt` row).
 Open (pending `fall_tt`, `load_release`).
+
+## Model: the unit law 22 % off its DC points at slow
+The first fit of the switch unit's law (model/model_bench.py) took every point of
+the unit's DC run within VIN +-0.1 V of the corner's VIN and VSD 0.05-0.45 V. At
+tt it held within 5.2 % (fine) and 4.6 % (coarse), but at slow, VIN 0.95 V, the
+span reached VOUT 0.4 V at VIN 0.85 V, near saturation, where the triode law with
+mobility reduction does not hold: 22.0 % off (fine), and the bench stopped on its
+10 % bound (`signoff sim ... model_params --corner slow`, commit 2e7540a).
+
+Fix: the fit takes VOUT 0.65-0.95 V, about the regulated 0.8 V, where the model
+works: 1.4/1.2 % (tt), 2.3/1.7 % (slow), 1.1/1.1 % (fast), fine/coarse (`make
+model-params`, commit 73443bb). The tt figures moved with it (fine unit K
+0.882 to 0.894 mA/V^2, VT 0.542 to 0.548 V), and with them the model's ripple
+condition: LOCK 2.31 to 2.84 us, VOUT p-p 6.77 to 6.69 mV (`make sim`). The
+model bench's one transistor run at tt (commit 2e7540a) ran with the first fit.
