@@ -149,6 +149,13 @@ top level, the controller through d_cosim):
 | toggle_ratio (row model_toggles, stretch, at most 0.99) | 0.530, met | |
 | CPU-s per simulated us | 0.202 (both model runs, Icarus) | 358.4 (ngspice's transient time, 2330 s for 6.5 us) |
 
+![model against transistors](doc/model_vs_transistors_tt.png)
+
+VOUT at the pin and LOCK of both runs of that bench (model orange, schematic
+blue; `benches/plot_ripple.py` with the two waveform files). The two follow
+each other for the first four ripple periods; from about 4.5 us the model's
+segment holds VOUT nearer 0.8 V than the transistors' does.
+
 With the fit of the committed parameters (VOUT 0.65-0.95 V, doc/failures.md)
 the model gives 6.688 mV, LOCK at 2.835 us, and 125.7 / 177.3 toggles per
 period, a ratio of 0.709 (`make sim` and the same model with BURST_EN = 0,
