@@ -11,7 +11,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: datasheet-plots all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-transistor model-params model-sweeps sweep-load sweep-vin sweep-amplitude sweep-frequency sweep-burst logic-bench sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
+.PHONY: model-bench datasheet-plots all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-transistor model-params model-sweeps sweep-load sweep-vin sweep-amplitude sweep-frequency sweep-burst logic-bench sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
 
 all: rtl netlists-check
 
@@ -134,10 +134,15 @@ sim-transistor: rtl $(VENV)/bin/python
 MODEL_CORNERS := tt slow fast
 model-params:
 	@for corner in $(MODEL_CORNERS); do \
-	  signoff sim signoff/tinrail.toml model_params --corner $$corner --samples 0 -j 2 --out $(BUILD)/model_params/$$corner || exit 1; \
+	  signoff sim benches/model.toml model_params --corner $$corner --samples 0 -j 2 --out $(BUILD)/model_params/$$corner || exit 1; \
 	  mkdir -p model/params/$$corner; \
 	  cp $(BUILD)/model_params/$$corner/spec/model_params/$$corner/params/tinrail_params.svh model/params/$$corner/ || exit 1; \
 	done
+
+# The model bench at every corner: block runs, the model and the transistors' ripple
+# deck, and rows model_ripple and model_toggles (about 2 CPU-h, outside CI)
+model-bench: rtl
+	signoff sim benches/model.toml model -j 3 --out $(BUILD)/model_bench
 
 # The model over one condition at a time, the others at the ripple condition; a table each
 SWEEP := $(PYTHON) model/sweep.py $(MODEL_VVP)

@@ -112,12 +112,18 @@ VDIG, the comparators' VIN current (29 uA), unit leakage, the gate buffers'
 charge, reverse conduction, the POR (RST_N rises at 14 ns, inside the decks'
 7-21 ns) and the thresholds' soft start.
 
-The bench `model` in `signoff/tinrail.toml` (`model/model_bench.py model`) runs
+The bench `model` (`model/model_bench.py model`) runs
 the array, cmp, ladder and unit DC decks at the corner through `$SIGNOFF_HEADER`
 and `$SIGNOFF_NETLIST`, writes `tinrail_params.svh`, runs the model at the ripple
 condition with burst mode on and off, runs `benches/ripple.sp` on transistors
 beside them (two ngspice runs at a time), and prints ripple_err_mv, toggle_ratio
-and both CPU-s per simulated us. `model_params` runs the block decks alone;
+and both CPU-s per simulated us. It is defined in `benches/model.toml`, which
+takes everything from `signoff/tinrail.toml` and adds the model's benches, and
+`make model-bench` runs it at every corner outside CI: its transistor ripple run
+at each corner (about 2,200 CPU-s) would take the whole sign-off run past CI's
+120-minute stop, so rows model_ripple and model_toggles stand in
+`signoff/pending` with the figures of that target. `model_params` runs the block
+decks alone;
 `make model-params` writes `model/params/{tt,slow,fast}/tinrail_params.svh`
 with it (generated; their first lines say so).
 
