@@ -145,6 +145,8 @@ echo "crowbar_132_108_ua = $&crowbar_132_108_ua"
 echo "crowbar_095_132_ua = $&crowbar_095_132_ua"
 echo "i_fine_ma = $&i_fine_ma"
 echo "i_coarse_ma = $&i_coarse_ma"
+let coarse_fine_ratio = i_coarse_ma/i_fine_ma
+echo "coarse_fine_ratio = $&coarse_fine_ratio"
 echo "r_all_ohm = $&r_all_ohm"
 echo "ton_ns = $&ton_ns"
 echo "toff_ns = $&toff_ns"
