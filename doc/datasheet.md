@@ -124,6 +124,37 @@ slowly (20 us) the controller can leave reset before VDIG is at half its level
 
 ![mean VOUT against load and VIN](ds_regulation.png)
 
+## Using the model
+
+For your chip's top-level simulations, `model/tinrail_model.sv` stands in for
+the macro on its board. It is real-number SystemVerilog with the controller's
+RTL inside, and it runs in Icarus Verilog (`iverilog -g2012`). Its ports are
+VIN (real, V), ILOAD (real, A), CLK, BURST_EN, VOUT (real, V, at the package
+pin) and LOCK. Compile it with the controller RTL and the parameter file of
+the corner you want:
+
+```
+iverilog -g2012 -I model/params/tt -o top.vvp \
+  rtl/ctrl_pkg.sv rtl/ctrl_loop.sv rtl/ctrl_burst.sv rtl/tinrail_ctrl.sv \
+  model/tinrail_model.sv your_top.sv
+```
+
+and instantiate it as
+
+```
+tinrail_model dut (.VIN(vin), .ILOAD(iload), .CLK(clk), .BURST_EN(1'b1),
+                   .VOUT(vout), .LOCK(lock));
+```
+
+with `vin` and `iload` real variables that your testbench drives and a
+100 MHz `clk`. The parameter files (`model/params/{tt,slow,fast}`) are
+generated from the block benches by `make model-params`. The model has no
+POR and no threshold soft start: it leaves reset 14 ns after time 0, so it
+does not show the start-up. At the ripple condition it runs about 2000 times
+faster than the transistors (0.2 against 358 CPU-s per simulated us at tt,
+`make model-bench`); its ripple there agrees with the transistors' within
+the figures that `signoff/pending` gives for the row model_ripple.
+
 ## Layout
 
 The switch array is drawn in Magic from the kit's device generators
