@@ -68,9 +68,9 @@ does not meet.
 
 The level shifter `level_up` has its own rows (delay at slow with VIN 0.95 V
 and VDIG 1.32 V, static current at the crossed supplies); it is not yet in the
-top level. The real-number model, the controller's logic bench, reset test and
-flow are not built yet; their rows stand in `signoff/pending`, which CI prints
-with the parts not built.
+top level. The real-number model, the controller's logic bench and flow are
+not built yet; their rows stand in `signoff/pending`, which CI prints with the
+parts not built.
 
 ### What NLSC buys
 
@@ -110,6 +110,16 @@ count (48 units of 0.7 um, 7.85 of them to a coarse unit over corners).
 The controller bench (`make ctrl-bench`) runs the RTL against a plant whose
 unit currents are tabulated from the kit's models by `tb/gen_plant.py`
 (`tests/cases/plant/`), at ss (-40 C), tt and ff (-40 C).
+
+The reset test (`tb/reset_tb.sv`, Icarus, run by `benches/logic_reset.sh` and
+the `logic` bench of `signoff/tinrail.toml`) starts the controller with every
+input and register X, holds RST_N low for four clocks with HI, LO and BURST_EN
+still X, releases it with known inputs, and counts the output bits (SW, LOCK,
+SEG_N) that are X or Z at any falling edge over the 16 clocks after the
+release. On the RTL it prints `unknown_after_reset = 0` (`signoff sim
+signoff/tinrail.toml logic`, 2026-12-24, logic simulation); with
+`tests/faults/ctrl_reset_missing.patch` (burst_q left out of the reset) it
+prints 7, LOCK and the six bits of SEG_N.
 
 ## Switch array layout
 
