@@ -11,7 +11,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
+.PHONY: flow logic-reset all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
 
 all: rtl netlists-check
 
@@ -73,6 +73,14 @@ ctrl-bench: $(BUILD)/tb/ctrl_tb.vvp
 	  vvp -n $< +corner=$$corner | tee $(BUILD)/tb/ctrl_$$corner.log || status=1; \
 	  grep -q '^[0-9]* passed, 0 failed' $(BUILD)/tb/ctrl_$$corner.log || status=1; \
 	done; exit $$status
+
+# Reset test of the controller in Icarus: prints unknown_after_reset
+logic-reset:
+	bash benches/logic_reset.sh
+
+# The controller through the kit's stock OpenROAD flow, in build/flow, and its figures
+flow:
+	bash benches/flow.sh
 
 # Planted controller bugs, each applied to a copy in build/: its named check must fail
 ctrl-bugs:
