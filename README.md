@@ -121,6 +121,36 @@ signoff/tinrail.toml logic`, 2026-12-24, logic simulation); with
 `tests/faults/ctrl_reset_missing.patch` (burst_q left out of the reset) it
 prints 7, LOCK and the six bits of SEG_N.
 
+## Controller flow
+
+`flow/run.sh` (`make flow` runs it through the flow bench) takes the four RTL
+files through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`,
+PLATFORM ihp-sg13g2) in `build/flow`: yosys's built-in slang front end
+(SYNTH_HDL_FRONTEND = slang), `flow/constraint.sdc` (CLK on port `clk` at
+10 ns, a 5% derate late and early, HI and LO 4 ns after CLK falls, RST_N
+false-pathed into the reset synchroniser), and CORNERS = slow fast with the
+platform's SLOW_LIB_FILES (1.08 V, 125 C) and FAST_LIB_FILES (1.32 V, -40 C).
+`flow/corner_report.tcl` writes each corner's worst setup and hold paths into
+the flow's final report (`6_corners.rpt`), and `benches/flow.py` prints the
+flow rows' figures from it, from the detailed router's report and from the
+final metrics. Since no repair closes paths of many clock periods, the flow
+repairs setup on the worst endpoint only, repairs hold alone after the clock
+tree, skips the repair after global routing and places without timing
+(flow/config.mk says which variable does each).
+
+The first run (commit b4a84f7, 2026-12-24, NUM_CORES = 3) synthesised
+98,442 cells (1.52 mm2 of cells; 13.3 min wall, 805 CPU-s). After global
+routing it held 101,562 standard cells, 1,552,180 um2 in a 3.16 mm2 die at
+51% utilisation, with no routing overflow; the flow's global-route report
+(global-route parasitics, both corners in one session) gave a worst setup
+slack of -169.03 ns at slow (loop_q to sw[16]; clock minimum period
+179.03 ns), 623 failing setup endpoints, and a worst hold slack of 0.13 ns
+at fast (rst_pipe[0] to rst_pipe[1]) with no hold violation. Synthesis to
+global routing took 40 min of wall time and 4,150 CPU-s. These are figures of
+the placed, globally routed netlist, not of a routed and extracted one: the
+run's detailed routing had not ended when this was written, so the routed
+figures and the bench's own printout are open (`signoff/pending`).
+
 ## Switch array layout
 
 ![switch array layout](doc/sw_array_layout.png)

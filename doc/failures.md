@@ -819,3 +819,17 @@ no figure). VOUT, read from the run's waves, rose to 863 mV after the fall to
 6 mA the ripple spans fewer turning points of the count than learning needs,
 as on the controller bench's plant at ss and tt (README, `make fall-tt` row).
 Open (pending `fall_tt`, `load_release`).
+
+## Controller timing in the stock flow
+The stock OpenROAD flow (flow/run.sh, first run, 2026-12-24) synthesised the
+controller to 98,442 cells, 1.52 mm2 of cells: each of the three decisions'
+next states is built in full (g_decision in rtl/tinrail_ctrl.sv), and each
+holds the excursion mean's divider (rtl/ctrl_loop.sv) and the burst
+corrections' dividers (rtl/ctrl_burst.sv). After global routing
+the worst setup slack was -169.03 ns at slow against the 10 ns clock (clock
+minimum period 179.03 ns, 623 failing endpoints); no hold path failed. Cause:
+the same one-clock path that pending `ctrl_timing` names, with dividers in
+it. Fix: not made; it is an architecture change (the dividers over several
+clocks, or one next state computed after the decision), which goes through a
+design review first. Open in `signoff/pending` (flow_setup_slow,
+flow_setup_fast).
