@@ -11,7 +11,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: flow logic-reset model-bench datasheet-plots all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-transistor model-params model-sweeps sweep-load sweep-vin sweep-amplitude sweep-frequency sweep-burst logic-bench sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
+.PHONY: flow flow-rows logic-reset model-bench datasheet-plots all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-transistor model-params model-sweeps sweep-load sweep-vin sweep-amplitude sweep-frequency sweep-burst logic-bench sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
 
 all: rtl netlists-check
 
@@ -81,6 +81,10 @@ logic-reset:
 # The controller through the kit's stock OpenROAD flow, in build/flow, and its figures
 flow:
 	bash benches/flow.sh
+
+# The flow's rows (benches/flow.toml, outside CI)
+flow-rows:
+	signoff sim benches/flow.toml flow --out $(BUILD)/flow_rows
 
 # Planted controller bugs, each applied to a copy in build/: its named check must fail
 ctrl-bugs:
