@@ -298,6 +298,13 @@ the placed, globally routed netlist, not of a routed and extracted one: the
 run's detailed routing had not ended when this was written, so the routed
 figures and the bench's own printout are open (`signoff/pending`).
 
+The flow bench is defined in `benches/flow.toml`, which takes everything from
+`signoff/tinrail.toml` and adds the bench; `make flow-rows` runs it with the
+flow rows. It stays out of CI while a run takes about an hour on 3 threads:
+beside the 95-minute sign-off run it would pass CI's 120-minute stop. The
+cell count comes down only with the dividers out of the next state
+(`signoff/pending`, ctrl_timing).
+
 ## Switch array layout
 
 ![switch array layout](doc/sw_array_layout.png)
@@ -389,6 +396,10 @@ that it uses, builds from source and calls `make check`.
 | `make model-params` | the block runs of bench `model_params` at tt, slow and fast, and the model's parameter files `model/params/CORNER/tinrail_params.svh` |
 | `make model-sweeps` | the model over load 0.2-10 mA, VIN centre 1.0-1.3 V, ripple 20-80 mV p-p, ripple 0.3-3 MHz and burst mode on and off (`sweep-load`, `sweep-vin`, `sweep-amplitude`, `sweep-frequency`, `sweep-burst`), a table each in `build/model/` |
 | `make logic-bench` | the controller's checks around the model (`benches/logic_bench.sh`); fails on a failed check not listed in `tests/cases/logic_known_misses.txt` |
+| `make model-bench` | the model bench at every corner with rows model_ripple and model_toggles (`benches/model.toml`, outside CI; about 2 CPU-h) |
+| `make logic-reset` | the Icarus reset test alone (`benches/logic_reset.sh`) |
+| `make flow`, `make flow-rows` | the controller through the stock OpenROAD flow (`benches/flow.sh`), and the same with the flow rows (`benches/flow.toml`), outside CI |
+| `make datasheet-plots` | the datasheet's curves (`doc/ds_*.png`) from the run folders of the last whole sign-off run, or of `DS_SPEC`, by `benches/plot_datasheet.py` |
 | `make sim-cost` | CPU-s per simulated us of the ripple condition at tt |
 | `make ripple-nlsc` | the ripple deck with BURST_EN = 0 at every corner (outside CI), beside CI's burst-mode figures |
 | `make fall-tt` | the locked 6 to 0.2 mA load fall at tt on transistors (outside CI); on the controller bench's plant burst mode does not lock at 6 mA at ss and tt with the half-width fine units (ff locks, N = 13), so that bench runs the fall from 3 mA as well |
