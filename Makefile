@@ -11,7 +11,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 VENV       := $(BUILD)/venv
 
-.PHONY: flow flow-rows logic-reset model-bench datasheet-plots all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-transistor model-params model-sweeps sweep-load sweep-vin sweep-amplitude sweep-frequency sweep-burst logic-bench sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
+.PHONY: datasheet-burst-plot flow flow-rows logic-reset model-bench datasheet-plots all layout layout-png rtl netlists netlists-check lint ctrl-bench ctrl-bugs test-measure signoff pending cost-table check sim sim-transistor model-params model-sweeps sweep-load sweep-vin sweep-amplitude sweep-frequency sweep-burst logic-bench sim-cost ripple-nlsc ripple-mismatch fall-tt crossings crossings-table clean
 
 all: rtl netlists-check
 
@@ -184,6 +184,7 @@ DS_LABEL ?= schematic, signoff run at $(shell git rev-parse --short HEAD)
 datasheet-plots: $(VENV)/bin/python
 	$(VENV)/bin/python benches/plot_datasheet.py $(DS_SPEC) doc "$(DS_LABEL)"
 
+
 # Ripple with BURST_EN = 0 at every corner, beside the burst-mode figures of CI: what NLSC buys
 ripple-nlsc: rtl
 	signoff sim signoff/tinrail.toml ripple --at burst=0
@@ -261,3 +262,10 @@ crossings-table:
 
 clean:
 	rm -rf $(BUILD)
+
+# Burst mode on and off at the ripple condition, on the model (tt parameters)
+datasheet-burst-plot: $(MODEL_VVP) $(VENV)/bin/python
+	vvp -n $(MODEL_VVP) +burst=1 +waves=$(BUILD)/model/burst_on.txt > /dev/null
+	vvp -n $(MODEL_VVP) +burst=0 +waves=$(BUILD)/model/burst_off.txt > /dev/null
+	$(VENV)/bin/python benches/plot_burst.py $(BUILD)/model/burst_on.txt $(BUILD)/model/burst_off.txt doc/ds_burst_model.png \
+	  "ripple condition, burst mode on and off, $(MODEL_CORNER) (real-number model, make datasheet-burst-plot)"
