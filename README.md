@@ -148,8 +148,9 @@ slack of -169.03 ns at slow (loop_q to sw[16]; clock minimum period
 at fast (rst_pipe[0] to rst_pipe[1]) with no hold violation. Synthesis to
 global routing took 40 min of wall time and 4,150 CPU-s. These are figures of
 the placed, globally routed netlist, not of a routed and extracted one: the
-run's detailed routing had not ended when this was written, so the routed
-figures and the bench's own printout are open (`signoff/pending`).
+detailed router left 20,948 violations after its first iteration (26 min),
+and the run was stopped during its second, so the routed figures and the
+bench's own printout are open (`signoff/pending`).
 
 ## Switch array layout
 
