@@ -145,7 +145,11 @@ routing it held 101,562 standard cells, 1,552,180 um2 in a 3.16 mm2 die at
 (global-route parasitics, both corners in one session) gave a worst setup
 slack of -169.03 ns at slow (loop_q to sw[16]; clock minimum period
 179.03 ns), 623 failing setup endpoints, and a worst hold slack of 0.13 ns
-at fast (rst_pipe[0] to rst_pipe[1]) with no hold violation. Synthesis to
+at fast (rst_pipe[0] to rst_pipe[1]) with no hold violation. Each corner
+alone, from `flow/corner_report.tcl` on the run's saved global-route database
+(`5_1_grt.odb` with global-route parasitics, through the flow's `make run`),
+read by `benches/flow.py`: setup -169.03 ns and hold 0.29 ns at slow, setup
+-65.39 ns and hold 0.125 ns at fast. Synthesis to
 global routing took 40 min of wall time and 4,150 CPU-s. These are figures of
 the placed, globally routed netlist, not of a routed and extracted one: the
 detailed router left 20,948 violations after its first iteration (26 min),
