@@ -101,6 +101,12 @@ the CI run above, schematic) the ripple is 7.63 (tt), 7.77 (slow) and 7.72 mV
 0.21-0.33 mV at every corner with LOCK held. The stretch target of 6 mV is not
 met.
 
+On the real-number model at tt (`make datasheet-burst-plot`, model only),
+burst mode cuts the switch toggles per ripple period to about 0.7 of those
+with BURST_EN = 0; the ripple differs little.
+
+![burst mode on and off, model](ds_burst_model.png)
+
 ![ripple at the three corners](ds_ripple.png)
 
 ## Start-up and power sequencing
@@ -180,5 +186,12 @@ in `signoff/pending`, which CI prints. In short:
   and misses its resolve and offset rows at those crossings.
 - HI, LO and RST_N reach the controller through VDIG-level bridges in the
   benches, not yet through the drawn level shifter.
-- The controller's next state does not fit one 10 ns clock in synthesis.
+- The controller's next state does not fit one 10 ns clock: in the kit's
+  stock OpenROAD flow it synthesises to 98,442 cells (1.52 mm2 of cells) with
+  a worst setup slack of -169 ns at slow and -65 ns at fast after global
+  routing, and the flow's detailed routing has not finished. Hold has
+  positive slack at both corners.
+- The controller's self-checking bench around the model fails 12 of its 65
+  checks (segment phase and size, the resynchronisation cases, the recoveries
+  into 10 mA, the locked falls); the reset test leaves no output unknown.
 - The whole sign-off run takes about 95 minutes on 8 cores.
