@@ -63,9 +63,9 @@ lint:
 	verilator --lint-only -Wall rtl/tinrail_cosim.v $(RTL)
 
 # Controller against the behavioural plant at each corner
-$(BUILD)/tb/ctrl_tb.vvp: $(RTL) tb/ctrl_tb.sv
+$(BUILD)/tb/ctrl_tb.vvp: $(RTL) tb/ctrl_tb.sv tb/ctrl_cases.svh
 	mkdir -p $(BUILD)/tb
-	iverilog -g2012 -o $@ $(RTL) tb/ctrl_tb.sv
+	iverilog -g2012 -I tb -o $@ $(RTL) tb/ctrl_tb.sv
 
 ctrl-bench: $(BUILD)/tb/ctrl_tb.vvp
 	@status=0; for corner in $(CORNERS); do \

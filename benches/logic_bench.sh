@@ -12,7 +12,7 @@ out="${1:-build/logic}"
 corner=tt
 mkdir -p "$out"
 rtl="rtl/ctrl_pkg.sv rtl/ctrl_loop.sv rtl/ctrl_burst.sv rtl/tinrail_ctrl.sv"
-if ! iverilog -g2012 -I "model/params/$corner" -o "$out/logic_tb.vvp" $rtl model/tinrail_model.sv tb/logic_tb.sv \
+if ! iverilog -g2012 -I "model/params/$corner" -I tb -o "$out/logic_tb.vvp" $rtl model/tinrail_model.sv tb/logic_tb.sv \
      2> "$out/iverilog.log"; then
   grep -v 'sorry: constant selects' "$out/iverilog.log" >&2
   echo "logic_bench: the bench did not build" >&2

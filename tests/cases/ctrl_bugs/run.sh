@@ -13,12 +13,12 @@ for patch in tests/cases/ctrl_bugs/*.patch; do
   fi
   dir=$build/$name
   rm -rf "$dir" && mkdir -p "$dir/rtl" "$dir/tb"
-  cp rtl/ctrl_pkg.sv rtl/ctrl_loop.sv rtl/ctrl_burst.sv rtl/tinrail_ctrl.sv "$dir/rtl/" && cp tb/ctrl_tb.sv "$dir/tb/"
+  cp rtl/ctrl_pkg.sv rtl/ctrl_loop.sv rtl/ctrl_burst.sv rtl/tinrail_ctrl.sv "$dir/rtl/" && cp tb/ctrl_tb.sv tb/ctrl_cases.svh "$dir/tb/"
   echo "== planted bug $name: $check must fail"
   if ! patch -s -p1 -d "$dir" < "$patch"; then
     echo "FAIL $name: the patch does not apply"; status=1; continue
   fi
-  if ! iverilog -g2012 -o "$dir/ctrl_tb.vvp" "$dir/rtl/ctrl_pkg.sv" "$dir/rtl/ctrl_loop.sv" "$dir/rtl/ctrl_burst.sv" \
+  if ! iverilog -g2012 -I "$dir/tb" -o "$dir/ctrl_tb.vvp" "$dir/rtl/ctrl_pkg.sv" "$dir/rtl/ctrl_loop.sv" "$dir/rtl/ctrl_burst.sv" \
        "$dir/rtl/tinrail_ctrl.sv" "$dir/tb/ctrl_tb.sv" > "$dir/build.log" 2>&1; then
     echo "FAIL $name: the bench does not build"; status=1; continue
   fi
