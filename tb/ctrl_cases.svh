@@ -4,7 +4,8 @@
 // Included twice by each bench, so that the bench's own plant step sits between the two
 // parts and runs in the same order as before against the observers:
 //   `define CTRL_CASES_STIMULUS + `include "ctrl_cases.svh": the stimulus and VOUT
-//     observers' variables and the input ripple's waveform, which the plant step reads;
+//     observers' variables, the input ripple's waveform and the load, which the plant
+//     step reads; after the bench's vout;
 //   `include "ctrl_cases.svh" without it: the rest, after the plant step.
 // The bench provides, before the second part:
 //   `CTRL_DUT               the path of the controller instance (dut, plant.u_ctrl)
@@ -33,6 +34,22 @@
     x = t * ripple_hz + ripple_phase;
     return x - $floor(x);
   endfunction
+
+  // VIN's source with its ripple, and the load: a resistor when r_load is set, else a ramp
+  // from iload_from to iload_to over edge_ns from edge_start; called by the plant step
+  task automatic source_and_load(output real v_source);
+    real t, frac;
+    t = $realtime * 1e-9;
+    v_source = vin_dc + 0.5 * ripple_pp * triangle(t);
+    if (r_load > 0.0) begin
+      iload = (vout > 0.0) ? vout / r_load : 0.0;
+    end else begin
+      frac = (t * 1e9 - edge_start) / edge_ns;
+      if (frac < 0.0) frac = 0.0;
+      if (frac > 1.0) frac = 1.0;
+      iload = iload_from + (iload_to - iload_from) * frac;
+    end
+  endtask
 
   // Observers of VOUT at every plant step
   real v_min, v_max, v_sum;
@@ -561,6 +578,17 @@
           $sformatf("%s; segment empty %0.0f ns after the stop, LOCK %s in the next 4 us",
                     was_locked ? "locked at the stop" : "not locked at the stop, so nothing was tested",
                     t_empty, relocked ? "rose again" : "stayed low"));
+  endtask
+
+  // The bench's arguments: +corner=ss|tt|ff (tt), +misses=FILE (the bench's list of known
+  // misses), +cases=LIST (all), +trace=FILE (none)
+  task automatic read_arguments(input string default_misses);
+    string misses;
+    if (!$value$plusargs("corner=%s", corner)) corner = "tt";
+    if (!$value$plusargs("misses=%s", misses)) misses = default_misses;
+    if (!$value$plusargs("cases=%s", cases)) cases = "all";
+    read_misses(misses);
+    if ($value$plusargs("trace=%s", misses)) trace_fd = $fopen(misses, "w");
   endtask
 
   // The cases that both benches run, in this order

@@ -13,10 +13,10 @@ module ctrl_tb;
   real c_out = 4.7e-9, esr = 0.05, r_in = 1.1;
   real dt = 0.25e-9;
 
+  real vin, vc, vout, i_array;
   `define CTRL_CASES_STIMULUS
   `include "ctrl_cases.svh"
   `undef CTRL_CASES_STIMULUS
-  real vin, vc, vout, i_array;
   int  n_fine, n_coarse;
 
   // Soft-start target: close to linear over t_ramp_ns from RST_N release, with an exponential tail
@@ -119,17 +119,8 @@ module ctrl_tb;
 
   // Output node: the units into 4.7 nF with its ESR
   always #0.25 begin
-    real t, frac, i_net, v_source;
-    t = $realtime * 1e-9;
-    v_source = vin_dc + 0.5 * ripple_pp * triangle(t);
-    if (r_load > 0.0) begin
-      iload = (vout > 0.0) ? vout / r_load : 0.0;
-    end else begin
-      frac = (t * 1e9 - edge_start) / edge_ns;
-      if (frac < 0.0) frac = 0.0;
-      if (frac > 1.0) frac = 1.0;
-      iload = iload_from + (iload_to - iload_from) * frac;
-    end
+    real i_net, v_source;
+    source_and_load(v_source);
     if (ramp_on) begin
       // The ladder's hold capacitors charge at a near-constant rate up to about 0.71 of
       // final, then settle exponentially; they are not empty at release (VREF_L 0.16 V in
@@ -246,12 +237,7 @@ module ctrl_tb;
   endtask
 
   initial begin
-    string misses;
-    if (!$value$plusargs("corner=%s", corner)) corner = "tt";
-    if (!$value$plusargs("misses=%s", misses)) misses = "tests/cases/ctrl_known_misses.txt";
-    if (!$value$plusargs("cases=%s", cases)) cases = "all";
-    read_misses(misses);
-    if ($value$plusargs("trace=%s", misses)) trace_fd = $fopen(misses, "w");
+    read_arguments("tests/cases/ctrl_known_misses.txt");
     if (corner == "ss")      v_wake = 0.55;
     else if (corner == "tt") v_wake = 0.45;
     else if (corner == "ff") v_wake = 0.40;

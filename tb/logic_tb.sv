@@ -17,10 +17,10 @@ module logic_tb;
 
   `include "tinrail_params.svh"
 
+  real v_source = 1.1, vout;
   `define CTRL_CASES_STIMULUS
   `include "ctrl_cases.svh"
   `undef CTRL_CASES_STIMULUS
-  real v_source = 1.1, vout;
 
   logic         clk = 1'b0, rst_n = 1'b0, burst_en = 1'b1;
   logic [127:0] sw;
@@ -61,19 +61,7 @@ module logic_tb;
   endfunction
 
   // Buck output and load, every 0.25 ns; the model steps its output node itself
-  always #0.25 begin
-    real t, frac;
-    t = $realtime * 1e-9;
-    v_source = vin_dc + 0.5 * ripple_pp * triangle(t);
-    if (r_load > 0.0) begin
-      iload = (vout > 0.0) ? vout / r_load : 0.0;
-    end else begin
-      frac = (t * 1e9 - edge_start) / edge_ns;
-      if (frac < 0.0) frac = 0.0;
-      if (frac > 1.0) frac = 1.0;
-      iload = iload_from + (iload_to - iload_from) * frac;
-    end
-  end
+  always #0.25 source_and_load(v_source);
 
   always #0.5 if (observe) begin
     if (vout < v_min) v_min = vout;
@@ -101,12 +89,7 @@ module logic_tb;
   `include "ctrl_cases.svh"
 
   initial begin
-    string misses;
-    if (!$value$plusargs("corner=%s", corner)) corner = "tt";
-    if (!$value$plusargs("misses=%s", misses)) misses = "tests/cases/logic_known_misses.txt";
-    if (!$value$plusargs("cases=%s", cases)) cases = "all";
-    read_misses(misses);
-    if ($value$plusargs("trace=%s", misses)) trace_fd = $fopen(misses, "w");
+    read_arguments("tests/cases/logic_known_misses.txt");
     $display("corner %s (model): coarse unit %0.3f mA, fine unit %0.3f mA at VIN 1.1 V, VSD 0.3 V; 1 MHz ripple at 2 mA spans %0.2f fine units",
              corner, unit_current(1'b0, 1.1, 0.3) * 1e3, unit_current(1'b1, 1.1, 0.3) * 1e3,
              needed(1.075, 2.0e-3) - needed(1.125, 2.0e-3));
