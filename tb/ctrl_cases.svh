@@ -3,13 +3,13 @@
 //
 // Included twice by each bench, so that the bench's own plant step sits between the two
 // parts and runs in the same order as before against the observers:
-//   `define CTRL_CASES_STIMULUS + `include "ctrl_cases.svh": the stimulus and VOUT
-//     observers' variables, the input ripple's waveform and the load, which the plant
-//     step reads; after the bench's vout;
+//   `define CTRL_CASES_STIMULUS + `include "ctrl_cases.svh", after the bench's vout: the
+//     stimulus and VOUT observers' variables, the input ripple's waveform and the load,
+//     which the plant step reads;
 //   `include "ctrl_cases.svh" without it: the rest, after the plant step.
 // The bench provides, before the second part:
 //   `CTRL_DUT               the path of the controller instance (dut, plant.u_ctrl)
-//   corner, cases, clk, rst_n, burst_en, sw, lock, vout   its signals and arguments
+//   corner, cases, clk, rst_n, burst_en, sw, lock   its signals and arguments
 //   unit_current(is_fine, v_in, v_sd)   one unit's current, the plant's law
 //   vin_now()              VIN at the array, for the +trace record
 //   hold_thresholds()      holds the window thresholds at their final values
