@@ -170,6 +170,14 @@ difference taken by hand across the two runs, not printed by the bench. The
 bench has not run at slow or fast, where its rows also stand (one transistor
 run of about 36 CPU-min each).
 
+At slow and fast, `make model-bench` (`signoff sim benches/model.toml model
+--corner slow,fast`, commit aea4e30, 2026-12-24, the committed fit, schematic
+transistors) gave at fast a model ripple of 6.631 mV against the transistors'
+7.449 mV (ripple_err_mv 0.818 mV, met), LOCK at 2.33 and 2.40 us, toggle ratio
+0.807, and 0.20 against 401 CPU-s per simulated us. At slow the model never
+locked in the 6.5 us run, so there is no figure (`signoff/pending`,
+model_ripple).
+
 ### The model over each condition
 
 `make model-sweeps` (model, tt parameters of `model/params/tt`, commit 8dbb9e9,

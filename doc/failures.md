@@ -913,3 +913,17 @@ it. Fix: not made; it is an architecture change (the dividers over several
 clocks, or one next state computed after the decision), which goes through a
 design review first. Open in `signoff/pending` (flow_setup_slow,
 flow_setup_fast).
+
+## Model at slow: LOCK never rose
+`signoff sim benches/model.toml model --corner slow,fast` (commit aea4e30,
+2026-12-24) ran the model with the slow corner's parameters from the block
+runs (fine unit K 0.774 mA/V^2, VT 0.602 V, resolve 1.38 ns, offset 0.26 mV):
+burst mode never locked in the 6.5 us run, so the model had no ripple
+figure and the bench stopped there (the transistors lock at 2.40 us at
+slow). At fast the same bench met model_ripple (0.818 mV). The model's LOCK
+is known to move with small changes (its LOCK time moved 0.5 us with the
+unit law's fit, and in the sweeps 20, 65 and 80 mV of ripple never locked).
+Not traced: what differs between the model and the transistors at slow, for
+example the comparators' decision delay or the gate buffers' delays, in the
+count's turning points that learning times. Open (pending `model_ripple`).
+
