@@ -158,8 +158,10 @@ generated from the block benches by `make model-params`. The model has no
 POR and no threshold soft start: it leaves reset 14 ns after time 0, so it
 does not show the start-up. At the ripple condition it runs about 2000 times
 faster than the transistors (0.2 against 358 CPU-s per simulated us at tt,
-`make model-bench`); its ripple there agrees with the transistors' within
-the figures that `signoff/pending` gives for the row model_ripple.
+`make model-bench`). Its ripple there is within 0.82 mV of the
+transistors' at fast (6.63 against 7.45 mV) and 0.64 mV at tt (model runs of
+`make model-bench`, schematic transistors). At slow the model's burst mode
+does not lock, so do not use the slow parameters for ripple studies yet.
 
 ## Layout
 
