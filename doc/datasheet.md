@@ -160,8 +160,8 @@ does not show the start-up. At the ripple condition it runs about 2000 times
 faster than the transistors (0.2 against 358 CPU-s per simulated us at tt,
 `make model-bench`). Its ripple there is within 0.82 mV of the
 transistors' at fast (6.63 against 7.45 mV) and 0.64 mV at tt with the
-model's first unit-law fit (runs of the model bench, 
-`make model-bench`, schematic transistors). At slow the model's burst mode
+model's first unit-law fit (runs of the model bench, schematic
+transistors). At slow the model's burst mode
 does not lock, so do not use the slow parameters for ripple studies yet.
 
 ## Layout
