@@ -267,5 +267,6 @@ clean:
 datasheet-burst-plot: $(MODEL_VVP) $(VENV)/bin/python
 	vvp -n $(MODEL_VVP) +burst=1 +waves=$(BUILD)/model/burst_on.txt > /dev/null
 	vvp -n $(MODEL_VVP) +burst=0 +waves=$(BUILD)/model/burst_off.txt > /dev/null
-	$(VENV)/bin/python benches/plot_burst.py $(BUILD)/model/burst_on.txt $(BUILD)/model/burst_off.txt doc/ds_burst_model.png \
-	  "ripple condition, burst mode on and off, $(MODEL_CORNER) (real-number model, make datasheet-burst-plot)"
+	$(VENV)/bin/python benches/plot_ripple.py $(BUILD)/model/burst_on.txt doc/ds_burst_model.png \
+	  "ripple condition, $(MODEL_CORNER), real-number model (make datasheet-burst-plot)" \
+	  $(BUILD)/model/burst_off.txt "burst mode on" "BURST_EN = 0"
