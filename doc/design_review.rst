@@ -529,3 +529,42 @@ on only.
      - Open. ``at = {vdd = 0.95, vdig = [1.08, 1.32]}`` on the row.
      - ``signoff sim signoff/tinrail.toml level_up --corner slow --at
        vdd=0.95 --at vdig=1.32,1.08`` (and ``--corner fast``); ``cmp`` at slow.
+
+Review of the excursion record
+------------------------------
+
+R1 comes from one reviewer who had no part in the controller's loop law and
+who read the controller's RTL while reviewing a change to its one-clock
+path (not landed; pending ``ctrl_timing``). Its case was run in Icarus on the
+controller alone, with this tree's RTL and the changed one in lockstep (the
+same codes on every clock); the case's bench is not in this tree. No
+top-level deck was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - An excursion held on one side past the record: HI held for 5000
+       clocks (50 us) after the array was full, the count at 0 and the mean
+       level over the excursion -2.2 fine units; the reload puts the count
+       at 688, the whole array. LO held for 5000 clocks with the count at
+       688: the reload puts it at 0. The 22-bit sum of levels wraps after
+       about 3000 clocks, the clock count stops at 1023 while the sum goes
+       on, and the first level plus a quotient above 2047 turns negative in
+       12 bits. Holds of 2500 and 3500 clocks reload right only because the
+       wrong mean is clipped at the end the count already stands at. A full
+       load release that leaves VOUT above the window at the light load's
+       rate (L5) is such an excursion.
+     - hazard
+     - Open (pending ``excursion_wrap``). Stop the sum and the clock count
+       together once the count saturates, or halve both there, and clip the
+       quotient to the array's range before it is added to the excursion's
+       first level.
+     - A reviewer's Icarus case on the controller alone (HI and LO held for
+       5000 clocks); not in the controller bench or CI.
