@@ -533,7 +533,7 @@ on only.
 Review of the excursion record
 ------------------------------
 
-R1 comes from one reviewer who had no part in the controller's loop law and
+E1 comes from one reviewer who had no part in the controller's loop law and
 who read the controller's RTL while reviewing a change to its one-clock
 path (not landed; pending ``ctrl_timing``). Its case was run in Icarus on the
 controller alone, with this tree's RTL and the changed one in lockstep (the
@@ -549,7 +549,7 @@ top-level deck was run.
      - Severity
      - Fix, or the reason for none
      - Test or run that covers it
-   * - R1
+   * - E1
      - An excursion held on one side past the record: HI held for 5000
        clocks (50 us) after the array was full, the count at 0 and the mean
        level over the excursion -2.2 fine units; the reload puts the count
