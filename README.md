@@ -30,7 +30,10 @@ Converters", IEEE Transactions on Power Electronics, 2020, section II).
 
 ## Results
 
-From `signoff run signoff/tinrail.toml` in the clean-clone CI of commit fe53ae6
+The clean-clone CI of commit b61b35e (2026-12-24, the same circuits) repeated
+the ripple figures below to the printed digit (SIGNOFF OPEN, 24 of 33 spec items,
+faults 3 of 3), but took 7972 s, past CI's 120-minute stop (`signoff/pending`,
+cpu_budget). From `signoff run signoff/tinrail.toml` in the clean-clone CI of commit fe53ae6
 (2026-12-24, empty HOME, 8 cores, 5685 s of wall time and 39,034 CPU-s; the
 whole `.ci/run` 5908 s, exit 0, SIGNOFF OPEN with 21 of 31 items passed), which
 repeated every top-level figure of commit 7d33a69 to the printed digits,
