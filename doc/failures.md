@@ -737,6 +737,15 @@ is 32,000-49,000 CPU-s before any block bench. Attempts:
 | cmp bench's offset ramp at a 0.5 ns step limit in place of 20 ps | the seven tt runs of the bench in 169 s of wall time against 346 s | `signoff sim ... cmp --corner tt --samples 5`, 2026-12-24 |
 | `trtol` 15 and 30 in the simulator options | no effect: 31,432 accepted and 11,018 rejected timepoints in both, the same as CI's run with the landed options, since ngspice sets trtol to 1 once XSPICE devices (the d_cosim controller, its bridges) are in the netlist | `signoff sim` of a copy of signoff/tinrail.toml with the option added, regulation at tt, 10 mA, VIN 1.0 V, sample 1, commit c9c39d5, 2026-12-24 (669 and 653 CPU-s against 577 in CI, on a busier machine) |
 
+The clean-clone CI of commit b61b35e (the same 51 top-level runs, figures
+equal to fe53ae6's) took 7972 s for the whole .ci/run, past the 120-minute
+stop, at 454 CPU-s per simulated us against 324: the machine also ran a
+model-bench transistor run and a one-core review for the run's first 25
+minutes, which does not account for 40% over two hours; cause not found.
+Block runs of a candidate on this machine with more ngspice jobs than cores
+hit the benches' wall-clock time-outs (60 min for a ripple run of about
+36 CPU-min), so validation runs must keep the jobs at or below the cores.
+
 The budget needs about half the present CPU-s per simulated us; the
 regulation runs cannot be shorter while the light-load limit cycle takes about
 0.7-1 us (pending `vout_mean`). Open (pending `cpu_budget`), with the table of
