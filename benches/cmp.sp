@@ -1,5 +1,6 @@
-* window_cmp: offset, resolve time and threshold kick of the upper half,
-* and the VIN current of both halves with their latches
+* window_cmp: offset, resolve time and threshold kick of the upper half, the
+* lower half's trip against VREF_L, and the VIN current of both halves with
+* their latches
 
 .include ../circuits/cmp_bias.sp
 .include ../circuits/cmp_strongarm.sp
@@ -46,7 +47,7 @@ CHI hi 0 15f
 CLO lo 0 15f
 
 .control
-save v(vout) v(vref_h) v(hi) v(clk) v(vin) i(vvin)
+save v(vout) v(vref_h) v(vref_l) v(hi) v(lo) v(clk) v(vin) i(vvin)
 
 * offset from a slow ramp, 0.15 mV per clock
 * A 0.5 ns step limit (the time-step control still refines each decision) halves
@@ -60,6 +61,14 @@ meas tran t_flip when v(hi)=$&half_vin rise=1 td=25n
 meas tran vflip find v(vout) at=$&t_flip
 let offset_mv = (vflip - tap0)*1000
 echo offset_mv = $&offset_mv
+* the lower half on the same ramp: LO (VOUT below VREF_L) is 1 from the clear
+* until the first "above" decision; a both-outputs-low pulse keeps it at 1,
+* so its first fall is a decision. No fall fails the measure and the run.
+meas tran tapl0 find v(vref_l) at=0
+meas tran t_flip_lo when v(lo)=$&half_vin fall=1 td=25n
+meas tran vflip_lo find v(vout) at=$&t_flip_lo
+let offset_lo_mv = (vflip_lo - tapl0)*1000
+echo offset_lo_mv = $&offset_lo_mv
 
 * resolve time with 1 mV overdrive of each polarity
 let vtrip = vflip - 40u

@@ -3,24 +3,34 @@
 .subckt cmp_strongarm VIN VSS CLK INP INN VBN OUTP OUTN
 
 * continuous preamplifier
-* Input pair at 64 um2 per device, 0.49 mV sigma each from the kit's 3.9 mV.um,
-* 0.69 mV for the pair. W/L 16 at 2.8 uA keeps it near weak inversion (gm/I
-* about 21/V), so the gain is 21/V times the load drop: 7 at tt. The drop
-* stays near 0.32 V, so the pair and the latch keep headroom at VIN 0.95 V.
-* Its channel charge stays put; the latch's kick on dp and dn reaches the
-* inputs only through Cgd (15 fF overlap for W 32 um), which sets W.
-XM1 dp INP src VSS sg13_lv_nmos w=32u l=2u ng=4 as=6.96p ad=4.64p ps=17.74u pd=1.16u
-XM2 dn INN src VSS sg13_lv_nmos w=32u l=2u ng=4 as=6.96p ad=4.64p ps=17.74u pd=1.16u
-XRP VIN dp VSS rppd w=0.5u l=24u b=8   ; 440 squares, 114 kOhm: tau near 4 ns with 35 fF
-XRN VIN dn VSS rppd w=0.5u l=24u b=8   ; matches XRP
+* Input pair at 65 um2 per device, 0.49 mV sigma each from the kit's 3.9 mV.um,
+* 0.69 mV for the pair. W/L 9 at 2.8 uA stays near weak inversion, so the
+* gain is gm/I times the load drop; against W/L 16 its VGS is about 20 mV
+* higher, which lowers the common source (0.52 V at tt with 0.8 V inputs) and
+* gives the pair that much more VDS at VIN 0.95 V. Its channel charge stays
+* put; the latch's kick on dp and dn reaches the inputs through Cgd (11 fF
+* overlap for W 24 um), which sets W: with W 32 um and this drop the kick was
+* 1.10 mV at fast, with W 24 um 0.91 mV.
+XM1 dp INP src VSS sg13_lv_nmos w=24u l=2.7u ng=4 as=5.22p ad=3.48p ps=13.74u pd=1.16u
+XM2 dn INN src VSS sg13_lv_nmos w=24u l=2.7u ng=4 as=5.22p ad=3.48p ps=13.74u pd=1.16u
+* The load drop follows VREF through the resistor ratio, not VIN, while the
+* pair's common source is 0.8 V less its VGS. At VIN 0.95 V a 0.37 V drop
+* (440 squares) left the pair 45 mV of VDS and a gain of 1.7 at tt; 0.27 V
+* (312 squares) kept a gain of 5.4 there but raised dp and dn 0.1 V at every
+* VIN, and the latch pair on them then gave 1.12 mV offset sigma (seeds 1-8,
+* against 0.68 mV) and 30.3 uA. 0.33 V is the compromise: gain 4.8 at VIN
+* 0.95 V and tt (pair VDS 100 mV), trips within 0.5 mV (cmp_probe).
+XRP VIN dp VSS rppd w=0.5u l=23.75u b=7   ; 380 squares, 99 kOhm (440 made 114): 0.33 V at tt, tau near 3.5 ns with 35 fF
+XRN VIN dn VSS rppd w=0.5u l=23.75u b=7   ; matches XRP
 * tail, three units of the bias diode: 5.6 uA at tt
 XMT src VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=2 as=1.74p ad=0.87p ps=7.16u pd=0.58u
 
 * starved-tail sense
 * With both inputs below the pair's threshold the tail pulls src near VSS,
-* this device turns on and pulls dn 50-140 mV below dp: the latch then
+* this device turns on and pulls dn below dp (50-140 mV with the former
+* 114 kOhm loads, about 0.87 of that with 99 kOhm, by hand): the latch then
 * reads INN above INP. Once the pair carries the tail current, src rises
-* (0.55 V at tt with 0.8 V inputs) and the device is off by exp(-0.55 V/UT).
+* (0.52 V at tt with 0.8 V inputs) and the device is off.
 XMS dn VBN src VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * clock inverter, VDIG levels in

@@ -819,3 +819,93 @@ no figure). VOUT, read from the run's waves, rose to 863 mV after the fall to
 6 mA the ripple spans fewer turning points of the count than learning needs,
 as on the controller bench's plant at ss and tt (README, `make fall-tt` row).
 Open (pending `fall_tt`, `load_release`).
+
+## Preamplifier headroom at VIN 0.95 V: the load drop
+The cause found at the crossings (above) holds at tt too: with a 0.37 V load
+drop the input pair keeps 45 mV of VDS at VIN 0.95 V, gain 1.7, and both
+halves trip between +0.5 and +1.5 mV (table in the section before). The drop
+is a resistor ratio to VREF and does not shrink with VIN, and the pair's
+common source is 0.8 V less its VGS (0.53-0.55 V at tt, 0.47 V at ss,
+−40 °C, 0.58-0.62 V at ff, 125 °C once saturated), so at 0.95 V the drop and
+the pair's VDS share 0.40 V at tt. Attempts, each on the schematic with the
+probe (`signoff sim benches/crossings.toml cmp_probe ...`) and the cmp rows
+(`signoff sim signoff/tinrail.toml cmp ...`), paired seeds 1-8 at tt:
+
+| attempt | pair | load | drop at tt | gain at 0.95 V, tt | offset sigma, seeds 1-8 | icmp_ua at tt | result |
+|---|---|---|---|---|---|---|---|
+| landed | W/L 16 (32/2 µm) | 440 sq | 0.37 V | 1.73 | 0.68 mV | 28.99 | trips +0.5..+1.5 mV at 0.95 V |
+| 1 | W/L 4 (16/4 µm) | 312 sq | 0.27 V | 4.44 | 1.27 mV (30 seeds: 1.25) | 30.33 | cmp_offset and cmp_iq missed |
+| 2 | W/L 16 | 312 sq | 0.27 V | 5.43 | 1.12 mV | 30.28 | cmp_offset and cmp_iq missed |
+| 3 | W/L 16 | 380 sq | 0.33 V | 4.17 | 0.80 mV (30 seeds: 0.82) | 29.52 | cmp_kick missed: 1.10 mV at fast |
+| 4 (kept) | W/L 9 (24/2.7 µm) | 380 sq | 0.33 V | 4.84 | (30 seeds: 0.84 mV) | 29.49 | all cmp rows met |
+
+Attempt 1 lowered the common source by 40 mV (W/L 4 at the same 64 µm²) and
+the drop by 0.1 V: gain 5.3-5.7 at slow and fast over VIN 0.95-1.32 V, trips
+within ±0.5 mV for both halves there, but at ff, 125 °C, 0.95 V still gain
+1.5 and a trip at +0.5..+1.5 mV (with a 0.21 V drop, 250 squares: 2.3 there
+and the same trip, 3.7 at tt), and the
+cmp rows (`signoff sim signoff/tinrail.toml cmp --out ... -j 3`, all
+corners) missed cmp_iq (30.33 µA against 30) and cmp_offset (sigma 1.25 mV
+against 1 over 30 seeds; the lower half's offset_lo_mv spread 1.63 mV).
+Attempt 2 kept the pair and gave the same drop: gain 5.4-6.0 at tt over VIN
+0.95-1.32 V, 2.9 at ss, 125 °C, 0.95 V (trip within ±0.5 mV) and 0.85 at ff,
+125 °C, 0.95 V (trip +1.5..+3 mV, the common source at 0.62 V); sigma
+1.12 mV over seeds 1-8, where the landed comparator gave 0.68 mV, and
+30.28 µA. The gain fell
+only from 7 to about 6 at 1.1 V, so the offset did not follow the gain: dp and
+dn, the latch pair's gates, sat 0.1 V higher at every VIN, and the latch pair
+decided with more overdrive and less of the preamplifier's integration. The
+same 0.1 V raised the latches' VIN current by 1.3 µA (more channel charge at
+each decision; not separated further). A fixed drop cannot give both: the
+offset wants dp and dn where they were at 1.1 V (0.73 V) and the headroom at
+0.95 V wants them at 0.69 V or higher, so the drop should shrink with VIN.
+Loads that do (a VIN-dependent tail from a VIN resistor) widen the drop hot at
+ff, where VGS falls, and were not built.
+
+Attempt 3 took the drop half-way, 0.33 V (380 squares), with the landed
+pair: all-corner cmp run (`signoff sim signoff/tinrail.toml cmp --out ...
+-j 2`, schematic): resolve 2.24 ns at slow, ready 2.76 ns, icmp_ua 29.52 µA,
+offset sigma 0.817 mV (30 seeds), offset_lo_mv 0.31-0.69 mV, but cmp_kick
+1.10 mV at fast against 1 mV (landed 0.99): the kick grows as dp and dn rise
+(tt: 0.66 mV at W 32 µm and 0.33 V, 0.73 at W 32 µm and 0.27 V, 0.50 at W
+16 µm and 0.27 V, so about two thirds of it scales with the pair's W).
+
+Kept (attempt 4): the pair at W 24 µm, L 2.7 µm (65 µm², W/L 9) and 380-square
+loads. Expected: kick at fast 1.10 × (1 − 0.25 × 2/3) ≈ 0.92 mV, a common
+source about 20 mV lower, offset sigma near 0.85 mV. Runs (schematic, all
+`signoff sim`, on the working tree that became the commit below):
+- `signoff/tinrail.toml cmp --corner fast --samples 0`: tap_kick_mv 0.913.
+- `signoff/tinrail.toml cmp --out /tmp/cmp3_all -j 3` (all corners, 30 seeds):
+  cmp_resolve 2.21 ns at slow (≤ 5; landed 2.26), cmp_iq 29.49 µA (≤ 30;
+  landed 28.99), cmp_offset sigma 0.836 mV (≤ 1; landed 0.71), cmp_kick
+  0.31-0.91 mV (≤ 1; landed 0.33-0.99), cmp_ready 2.79 ns (≥ 1; landed
+  2.74), cmp_offset_lo 0.16-0.54 mV at tt, slow and fast, VIN 0.95 and 1.0 V
+  (|x| ≤ 2).
+- `benches/crossings.toml cmp_probe --samples 0`, upper / lower half:
+
+| condition | pre_gain | pair_vds_mv | trip between (mV), upper | lower |
+|---|---|---|---|---|
+| tt, 0.95 V (VDIG 1.32 V) | 4.84 / 5.12 | 102 | −0.5, +0.5 | −0.5, +0.5 |
+| tt, 1.1 V | 6.07 / 6.07 | 246 | −0.5, +0.5 | −0.5, +0.5 |
+| tt, 1.32 V | 6.39 / 6.40 | 458 | −0.5, +0.5 | −0.5, +0.5 |
+| slow, 0.95 V | 7.08 / 7.08 | 188 | −0.5, +0.5 | −0.5, +0.5 |
+| slow, 1.32 V | 7.80 / 7.80 | 548 | −0.5, +0.5 | −0.5, +0.5 |
+| fast, 0.95 V | 6.99 / 7.11 | 104 | +0.5, +1.5 | −0.5, +0.5 |
+| fast, 1.32 V | 7.92 / 7.93 | 463 | −0.5, +0.5 | −0.5, +0.5 |
+| ss, 125 C, 0.95 V | 1.78 / 1.95 | 73 | −0.5, +0.5 | −0.5, +0.5 |
+| ff, 125 C, 0.95 V | 0.43 / 0.48 | 33 | +1.5, +3 | +1.5, +3 |
+
+The preamplifier's offset without mismatch stays within 1 µV, so the
+starved-tail device stays off. At fast, 0.95 V the upper half read "below"
+at +0.5 mV although its gain is 7 (the cmp bench there: offset_mv 0.49 mV,
+both ±1 mV decisions right); not traced. At ff, 125 °C, 0.95 V the pair is
+still out of saturation (the common source near 0.6 V) and both halves trip
+1.5-3 mV above their taps: no drop on VIN loads gives that corner both its
+VDS and the offset row's gain (pending crossing_cmp_ff125_095).
+
+Top level with the kept comparator (`signoff sim signoff/tinrail.toml
+regulation --corner tt|slow --samples 0 --at iload=10e-3 --at vdd=1.0`,
+schematic): vout_mean_v 0.78731 V at tt and 0.78752 V at slow, p-p 0.039 and
+0.27 mV, expected 10 mV below the VOUT port, which sits inside the window
+(previous section): not within 3 mV of 0.8 V, by the strap (pending
+`vout_sense`). The runs with the attempt-3 comparator gave 0.78843 V at tt.
