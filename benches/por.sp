@@ -3,7 +3,7 @@ POR release on a slow VIN ramp, hysteresis, delay, VDIG gate and current
 .param vdd=1.1 vdig=1.2
 .param slope=66e3
 .param tup={vdd/slope}
-.param thold={tup+4u}
+.param thold={tup+16u}
 .param tstop={thold+(vdd-0.6)/slope}
 
 .include ../circuits/ref_ladder.sp
@@ -14,8 +14,9 @@ VIN vin_src 0 PWL(0 0 {tup} {vdd} {thold} {vdd} {tstop} 0.6)
 RVIN vin_src vin 0.1
 VSENSE vin vin_por 0
 
-* VDIG present, then absent for 1.4 us at the plateau
-VDIG vdig_src 0 PWL(0 {vdig} {tup+1u} {vdig} {tup+1.1u} 0 {tup+2.5u} 0 {tup+2.6u} {vdig})
+* VDIG present, then absent for 1.4 us at the plateau and back over 10 us,
+* slower than the release delay, so the release shows where the sense trips
+VDIG vdig_src 0 PWL(0 {vdig} {tup+1u} {vdig} {tup+1.1u} 0 {tup+2.5u} 0 {tup+12.5u} {vdig})
 RVDIG vdig_src vdig 100
 
 * Reference from the bandgap
@@ -84,10 +85,10 @@ meas tran rst_max max v(rst_n) from=$&t_g1 to=$&t_vdon
 meas tran vin_g avg v(vin) from=$&t_g1 to=$&t_vdon
 let vdig_gate_ok = rst_max lt 0.1*vin_g
 echo "vdig_gate_ok = $&vdig_gate_ok"
+* VDIG at the release on its slow return: above half its level, below its lowest
 meas tran t_rel2 when rel=0 rise=1 from=$&t_vdon to=$&t_dn
 if t_rel2 > 0
-  let delay_vdig_ns = (t_rel2 - t_vdon)*1e9
-  echo "delay_vdig_ns = $&delay_vdig_ns"
+  meas tran vdig_release_v find v(vdig) at=$&t_rel2
 end
 
 * Measure the fall on the way down

@@ -66,10 +66,25 @@ XMNU8 U7 VIN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.
 XMPUI UVB UVOK VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
 XMNUI UVB UVOK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
 
-* VDIG sense, gates only
-XMPV VDB PB VIN VIN sg13_lv_pmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ pull-up I_b/4
-XMNV VDB VDIG VS1 VSS sg13_lv_nmos w=0.15u l=8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ weak stack: trip above VTN
-XMNV2 VS1 VDIG VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ weak stack: trip above VTN
+* VDIG sense: VDIG/2 against the POR tap, so VDIG must pass 0.8 V
+* A gate stack on VDIG tripped at 0.52-0.58 V, below half of the 1.32 V supply.
+XRV1 VDIG rv1 VSS rppd w=0.5u l=77u b=4  $ 1 Mohm in five serpentines over 1 Mohm: 0.6 uA from VDIG at 1.2 V
+XRV2 rv1 rv2 VSS rppd w=0.5u l=77u b=4
+XRV3 rv2 rv3 VSS rppd w=0.5u l=77u b=4
+XRV4 rv3 rv4 VSS rppd w=0.5u l=77u b=4
+XRV5 rv4 DIVD VSS rppd w=0.5u l=77u b=4
+XRV6 DIVD rv6 VSS rppd w=0.5u l=77u b=4
+XRV7 rv6 rv7 VSS rppd w=0.5u l=77u b=4
+XRV8 rv7 rv8 VSS rppd w=0.5u l=77u b=4
+XRV9 rv8 rv9 VSS rppd w=0.5u l=77u b=4
+XRV10 rv9 VSS VSS rppd w=0.5u l=77u b=4
+XMPTV TAILV PB VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ tail I_b/2, as the VIN comparator
+XMPV1 DMV DIVD TAILV TAILV sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ W.L 4 um2, sigma 2 mV: 4 mV of VDIG
+XMPV2 OAV VPOR TAILV TAILV sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ matches XMPV1
+XMNV1 DMV DMV VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ W.L 4 um2 mirror
+XMNV2 OAV DMV VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ W.L 4 um2 mirror
+XMPV3 VDB PB VIN VIN sg13_lv_pmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ load I_b/4: VDIG low is a fault
+XMNV3 VDB OAV VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ sinks 2x the load at balance
 
 * All conditions good
 XMP5A G1 BADX VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ NOR3
