@@ -457,13 +457,17 @@ on only.
        in 0.2 us, shorter than the delay, so it reads the delay and not the
        sense (release at VDIG's full level, +0.28 us fast, +0.46 us slow).
      - hazard
-     - Open. A VDIG sense that trips inside VDIG's range against the
-       reference (for example at 0.95 V), not at a threshold voltage, and a
-       release delay counted from it; the release checked on slow VDIG ramps
-       as well (a block deck of POR, ladder and shifter costs 10 s a run),
-       with a row on VDIG's level at RST_N_V's release.
+     - Fixed in ``por``: VDIG/2 (two 1 MOhm rppd strings) against the POR
+       tap (0.4 V) in a copy of the VIN comparator, so the sense trips at
+       VDIG 0.8 V and the release delay runs from there. The por bench
+       returns VDIG over 10 us and row ``por_vdig_release`` holds VDIG at
+       the release within 0.66-1.0 V: 0.856-0.876 V at the three corners,
+       -40 and 125 C (``signoff sim signoff/tinrail.toml por``, schematic,
+       commit c4793b6). The shifted line (RST_N_V) is not in the top level
+       yet (pending ``level_shift``).
      - Reviewer's POR-ladder-shifter deck at ss -40 C (0.95/1.08 V) and ff
-       -40 C (1.32/1.32 V), ramps of 0.2, 2 and 20 us; ff 125 C at 20 us.
+       -40 C (1.32/1.32 V), ramps of 0.2, 2 and 20 us; ff 125 C at 20 us;
+       row ``por_vdig_release``.
    * - LS2
      - In ``vdig_late`` the controller is powered while VDIG is absent: its
        input bridges switch at the parameter ``{vdig}/2`` and its output
