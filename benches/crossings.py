@@ -24,12 +24,12 @@ from pathlib import Path
 # Figures shown for each bench, in order; a row on a figure adds its limit.
 FIGURES = {
     "cmp": ["offset_mv", "resolve_below_ns", "resolve_above_ns", "resolve_ns",
-            "ready_margin_ns", "tap_kick_mv", "icmp_ua"],
+            "ready_margin_ns", "tap_kick_mv", "icmp_ua", "offset_lo_mv"],
     "array": ["i_fine_ma", "i_coarse_ma", "r_all_ohm", "ton_ns", "toff_ns",
               "i_leak_ua", "crowbar_132_108_ua", "crowbar_095_132_ua"],
     "ladder": ["window_mv", "iref_ua", "settle_us"],
     "por": ["release_v", "hyst_mv", "delay_ns", "ipor_ua", "vdig_gate_ok",
-            "delay_vdig_ns"],
+            "vdig_release_v"],
     "level_up": ["delay_ns", "istatic_ua", "out_vin_absent_v"],
     "cmp_probe": ["pre_gain", "pair_vds_mv", "load_drop_v", "pre_offset_mv",
                   "below_up_to_mv", "above_from_mv", "both_low_levels",
