@@ -30,44 +30,45 @@ Converters", IEEE Transactions on Power Electronics, 2020, section II).
 
 ## Results
 
-The clean-clone CI of commit b61b35e (2026-12-24, the same circuits) repeated
-the ripple figures below to the printed digit (SIGNOFF OPEN, 24 of 33 spec items,
-faults 3 of 3), but took 7972 s, past CI's 120-minute stop (`signoff/pending`,
-cpu_budget). From `signoff run signoff/tinrail.toml` in the clean-clone CI of commit fe53ae6
-(2026-12-24, empty HOME, 8 cores, 5685 s of wall time and 39,034 CPU-s; the
-whole `.ci/run` 5908 s, exit 0, SIGNOFF OPEN with 21 of 31 items passed), which
-repeated every top-level figure of commit 7d33a69 to the printed digits,
-on the schematic: every block is transistors with estimated wire loads, the
-controller runs through d_cosim, and the top level simulates the schematic
-array (the drawn one is signed off alone, below). Corners: tt (1.1 V, 25 C,
-VDIG 1.2 V), slow (ss, 0.95 V, -40 C, VDIG 1.08 V), fast (ff, 1.32 V, -40 C,
-VDIG 1.32 V); each row's own VIN, load and temperature override the corner's.
-The CI run on the landed commit repeats them; `signoff/pending` holds what it
-does not meet.
+From `signoff run signoff/tinrail.toml` in the clean-clone CI of commit 27803c3
+(2026-12-24, empty HOME, 8 cores and nothing else running: 5256 s of wall time
+and 38,606 CPU-s; the whole `.ci/run` 5482 s, exit 0, SIGNOFF OPEN with 28 of
+37 spec items passed and every failure pending, faults 4 of 4 caught; sw_array
+SIGNOFF PASS), on the schematic: every block is transistors with estimated wire
+loads, the controller runs through d_cosim, and the top level simulates the
+schematic array (the drawn one is signed off alone, below). This commit carries
+the window comparator with 380-square preamplifier loads and a W/L 9 input pair,
+and the POR's VDIG sense at VDIG 0.8 V. Corners: tt (1.1 V, 25 C, VDIG 1.2 V),
+slow (ss, 0.95 V, -40 C, VDIG 1.08 V), fast (ff, 1.32 V, -40 C, VDIG 1.32 V);
+each row's own VIN, load and temperature override the corner's. `signoff/pending`
+holds what it does not meet.
 
 | row | limit | figure (schematic, run above) | verdict |
 |---|---|---|---|
-| ripple after lock, 2 mA, 50 mV at 1 MHz | <= 12 mV | 7.41 (tt), 7.44 (slow), 7.45 mV (fast), LOCK at 2.36-2.40 us and held to the end | met |
-| ripple stretch | <= 6 mV | 7.41-7.45 mV | missed (stretch) |
-| mean VOUT error, ripple condition (function, function_tt) | <= 25 mV | 1.63-2.08 mV | met |
-| dropout, VIN 0.95 V, 10 mA, slow | >= 0.78 V | 0.7875 V (-40 C), 0.7886 V (125 C) | met |
-| undershoot, 1 to 5 mA | <= 80 mV | 35.1 (tt), 53.7 (slow), 30.0 mV (fast) | met |
-| mean VOUT, 0.2-10 mA, VIN 1.0-1.32 V, 3 mismatch samples | 0.775-0.825 V | 25 of 36 runs 0.7852-0.8040 V; 11 give fewer than two whole limit cycles in the 1.6 us run (10 of them at 0.2 mA) | open |
-| start-up settling | <= 2 us | 1.01 / 1.07 (tt), 1.26 / 1.66 (slow), 1.02 / 0.85 us (fast) at 0.2 / 10 mA | met |
-| start-up overshoot | <= 40 mV | 0.35 / 0.06 (tt), 0.21 / 6.65 (slow), 0.90 / 0.86 mV (fast) | met |
-| quiescent current, 0.2 mA, tt | <= 60 uA | 29.52 uA | met |
-| comparator resolve, slow, 0.95 V | <= 5 ns | 2.26 ns | met |
+| ripple after lock, 2 mA, 50 mV at 1 MHz | <= 12 mV | 7.28 (tt), 7.69 (slow), 7.37 mV (fast), LOCK at 2.36-2.40 us and held to the end | met |
+| ripple stretch | <= 6 mV | 7.28-7.69 mV | missed (stretch) |
+| mean VOUT error, ripple condition (function, function_tt) | <= 25 mV | 2.01-2.46 mV | met |
+| dropout, VIN 0.95 V, 10 mA, slow | >= 0.78 V | 0.7870 V (-40 C), 0.7877 V (125 C) | met |
+| undershoot, 1 to 5 mA | <= 80 mV | 34.9 (tt), 46.9 (slow), 35.1 mV (fast) | met |
+| mean VOUT, 0.2-10 mA, VIN 1.0-1.32 V, 3 mismatch samples | 0.775-0.825 V | 24 of 36 runs 0.7861-0.8047 V; 12 give fewer than two whole limit cycles in the 1.6 us run (11 of them at 0.2 mA) | open |
+| start-up settling | <= 2 us | 1.00 / 1.05 (tt), 1.27 / 1.66 (slow), 0.86 / 0.86 us (fast) at 0.2 / 10 mA | met |
+| start-up overshoot | <= 40 mV | 0.36 / 0.11 (tt), 0.24 / 5.39 (slow), 2.90 / 0.72 mV (fast) | met |
+| quiescent current, 0.2 mA, tt | <= 60 uA | 30.36 uA | met |
+| comparator resolve, slow, 0.95 V | <= 5 ns | 2.21 ns | met |
 | POR release, -40 and 125 C | 0.70-0.93 V | 0.860-0.883 V | met |
-| comparators' VIN current (project) | <= 30 uA | 28.99 uA | met |
-| comparator offset sigma, 30 seeds (project) | <= 1 mV | 0.71 mV | met |
-| tap kick (project) | <= 1 mV | 0.33-0.99 mV | met |
-| decision ready before the capture edge, slow (project) | >= 1 ns | 2.74 ns | met |
-| overshoot after the load step (project) | <= 40 mV | 11.1 (tt), 7.7 (slow), 0 mV (fast) | met |
-| VOUT p-p from 1 us after the step (project) | <= 12 mV | 1.08 (tt), 0.23 (slow), 1.23 mV (fast) | met |
-| VOUT p-p over whole limit cycles, the 36 runs of the mean (project) | <= 12 mV | 0.005-5.12 mV in the 25 runs with a figure | open |
-| overshoot after the release at count 0, the same runs (project) | <= 40 mV | 0.002-28.0 mV, worst at tt, 10 mA, 1.32 V | met |
-| VOUT with VDIG 1 us after VIN, 0.2 mA, slow and fast (project) | <= 0.84 V | 0.639 (slow), 0.797 V (fast) | met |
-| RST_N released after VDIG is past half (project) | >= 0 us | 0.464 (slow), 0.279 us (fast) | met |
+| comparators' VIN current (project) | <= 30 uA | 29.49 uA | met |
+| comparator offset sigma, 30 seeds (project) | <= 1 mV | 0.84 mV | met |
+| tap kick (project) | <= 1 mV | 0.31-0.91 mV | met |
+| decision ready before the capture edge, slow (project) | >= 1 ns | 2.79 ns | met |
+| resolve and ready at ss, 125 C, 0.95 V (project, a crossing kept as rows) | <= 5 ns, >= 1 ns | 2.96 ns, 2.04 ns | met |
+| lower comparator's trip, VIN 0.95 and 1.0 V, every corner (project) | within +-2 mV | 0.16-0.54 mV | met |
+| VDIG at the controller's release, VDIG returning over 10 us (project) | 0.66-1.0 V | 0.856-0.876 V | met |
+| overshoot after the load step (project) | <= 40 mV | 11.5 (tt), 0.1 (slow), 8.0 mV (fast) | met |
+| VOUT p-p from 1 us after the step (project) | <= 12 mV | 0.12 (tt), 0.94 (slow), 1.35 mV (fast) | met |
+| VOUT p-p over whole limit cycles, the 36 runs of the mean (project) | <= 12 mV | 0.010-2.45 mV in the 24 runs with a figure | open |
+| overshoot after the release at count 0, the same runs (project) | <= 40 mV | at most 26.5 mV, at fast, 10 mA, 1.32 V | met |
+| VOUT with VDIG 1 us after VIN, 0.2 mA, slow and fast (project) | <= 0.84 V | 0.531 (slow), 0.791 V (fast) | met |
+| RST_N released after VDIG is past half (project) | >= 0 us | 0.625 (slow), 0.395 us (fast) | met |
 
 The level shifter `level_up` has its own rows (delay at slow with VIN 0.95 V
 and VDIG 1.32 V, static current at the crossed supplies); it is not yet in the
@@ -92,6 +93,11 @@ closely enough to keep VOUT off the thresholds; with the segment right, which
 the plant showed once at tt, VOUT held within 2 mV for a period
 (doc/failures.md), so the 6 mV stretch row is within the method's reach but
 not yet met.
+
+These burst-off figures come from the earlier comparator (440-square loads,
+W/L 16 pair). With the comparator of commit 27803c3 burst mode gives 7.28,
+7.69 and 7.37 mV (its CI, above); `make ripple-nlsc` has not run on that top
+level, so the two are not compared on one circuit (pending nlsc_gain).
 
 ## Real-number model
 
@@ -426,35 +432,40 @@ To simulate one bench at one corner while designing:
 
 ## Simulation cost
 
-`make cost-table` in the clean-clone CI of commit fe53ae6 (2026-12-24, 8 cores,
-eight runs at a time; schematic; ngspice's own transient time; vdig_late's two
-runs, 2.6 us each, are not in its deck list):
+`make cost-table` in the clean-clone CI of commit 27803c3 (2026-12-24, 8 cores,
+eight runs at a time and nothing else running; schematic; ngspice's own transient
+time; vdig_late's two runs, 2.6 us each, are not in its deck list):
 
 | deck | corner | runs | simulated us | CPU-s | CPU-s per us |
 |---|---|---|---|---|---|
-| dropout | slow | 2 | 4.00 | 1312 | 328 |
-| iq | tt | 1 | 1.80 | 501 | 278 |
-| loadstep | fast | 1 | 2.85 | 781 | 274 |
-| loadstep | slow | 1 | 2.85 | 859 | 301 |
-| loadstep | tt | 1 | 2.85 | 794 | 278 |
-| regulation | fast | 12 | 19.20 | 5673 | 295 |
-| regulation | slow | 12 | 19.20 | 5984 | 312 |
-| regulation | tt | 12 | 19.20 | 6530 | 340 |
-| ripple | fast | 1 | 6.50 | 2154 | 331 |
-| ripple | slow | 1 | 6.50 | 2198 | 338 |
-| ripple | tt | 1 | 6.50 | 2126 | 327 |
-| startup | fast | 2 | 5.60 | 2201 | 393 |
-| startup | slow | 2 | 5.60 | 2062 | 368 |
-| startup | tt | 2 | 5.60 | 1949 | 348 |
-| all | | 51 | 108.25 | 35124 | 324 |
+| dropout | slow | 2 | 4.00 | 1220 | 305 |
+| iq | tt | 1 | 1.80 | 609 | 339 |
+| loadstep | fast | 1 | 2.85 | 765 | 268 |
+| loadstep | slow | 1 | 2.85 | 779 | 273 |
+| loadstep | tt | 1 | 2.85 | 752 | 264 |
+| regulation | fast | 12 | 19.20 | 5999 | 312 |
+| regulation | slow | 12 | 19.20 | 5910 | 308 |
+| regulation | tt | 12 | 19.20 | 4976 | 259 |
+| ripple | fast | 1 | 6.50 | 1671 | 257 |
+| ripple | slow | 1 | 6.50 | 1763 | 271 |
+| ripple | tt | 1 | 6.50 | 1712 | 263 |
+| startup | fast | 2 | 5.60 | 2491 | 445 |
+| startup | slow | 2 | 5.60 | 2471 | 441 |
+| startup | tt | 2 | 5.60 | 2294 | 410 |
+| all | | 51 | 108.25 | 33415 | 309 |
+
+With the earlier comparator the same 51 runs cost 324 CPU-s per us in the CI
+of fe53ae6 and 454 in that of b61b35e, on the same circuits and with the same
+figures; during the latter the machine also ran other jobs. The cost per us
+moves with the machine's load by as much as half again.
 
 The real-number model runs the 6.5 us ripple condition in about 1 s of CPU
 (0.202 CPU-s per simulated us over both of the bench's model runs, commit
 2e7540a), against 358.4 CPU-s per us for the transistor run of that bench.
 
-The whole tinrail run took 5685 s and 39,034 CPU-s against the 45 minutes
+The whole tinrail run took 5256 s and 38,606 CPU-s against the 45 minutes
 budgeted (pending `cpu_budget`; doc/failures.md has the attempts). The 51
-top-level runs that the rows ask for come to 108 simulated us; at 324 CPU-s
-per us that is 35,100 CPU-s before the block benches, so the budget needs the
-cost per us about halved. With the drawn array extracted one regulation run
+top-level runs that the rows ask for come to 108 simulated us; at 309 CPU-s
+per us that is 33,400 CPU-s before the block benches, against 21,600 CPU-s in
+45 minutes on 8 cores, so the budget needs the cost per us about halved. With the drawn array extracted one regulation run
 cost 1.29 times the schematic's (pending `layout`).

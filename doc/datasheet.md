@@ -58,33 +58,33 @@ own VIN, load and temperature replace the corner's.
 ## Electrical characteristics
 
 From `signoff run signoff/tinrail.toml` in the clean-clone CI of commit
-fe53ae6 (schematic), unless the row names another run. Min and max are over
+27803c3 (schematic, 2026-12-24), unless the row names another run. Min and max are over
 the three corners and, where the row samples it, three fixed mismatch seeds.
 
 | parameter | condition | min | typ (tt) | max | limit | unit |
 |---|---|---|---|---|---|---|
-| output ripple, p-p | VIN 1.1 V with 50 mV p-p at 1 MHz, 2 mA, burst mode on, after LOCK | 7.41 | 7.41 | 7.45 | 12 | mV |
-| mean VOUT error | same condition | 1.63 | | 2.08 | 25 | mV |
+| output ripple, p-p | VIN 1.1 V with 50 mV p-p at 1 MHz, 2 mA, burst mode on, after LOCK | 7.28 | 7.28 | 7.69 | 12 | mV |
+| mean VOUT error | same condition | 2.01 | 2.27 | 2.46 | 25 | mV |
 | time to LOCK after release | same condition | 2.36 | | 2.40 | 3.5 | us |
-| VOUT, dropout | VIN 0.95 V, 10 mA, slow, -40 and 125 C | 0.7875 | | 0.7886 | >= 0.78 | V |
-| undershoot | load 1 to 5 mA in 100 ns, VIN 1.1 V | 30.0 | 35.1 | 53.7 | 80 | mV |
-| overshoot after that step | same | 0 | 11.1 | 11.1 | 40 | mV |
-| mean VOUT | 0.2-10 mA, VIN 1.0-1.32 V, 3 mismatch seeds | 0.7852 | | 0.8040 | 0.775-0.825 | V |
-| VOUT p-p at DC | same runs, over whole limit cycles | 0.005 | | 5.12 | 12 | mV |
-| start-up, POR release to within 10 mV | 0.2 and 10 mA | 0.85 | 1.01 | 1.66 | 2 | us |
-| start-up overshoot | 0.2 and 10 mA | 0.06 | 0.35 | 6.65 | 40 | mV |
-| overshoot after release at count 0 | VOUT and thresholds at final, 0.2 and 10 mA | 0.002 | | 28.0 | 40 | mV |
-| quiescent current from VIN | 0.2 mA, tt, gate buffers included, load and logic excluded | | 29.52 | | 60 | uA |
+| VOUT, dropout | VIN 0.95 V, 10 mA, slow, -40 and 125 C | 0.7870 | | 0.7877 | >= 0.78 | V |
+| undershoot | load 1 to 5 mA in 100 ns, VIN 1.1 V | 34.9 | 34.9 | 46.9 | 80 | mV |
+| overshoot after that step | same | 0.1 | 11.5 | 11.5 | 40 | mV |
+| mean VOUT | 0.2-10 mA, VIN 1.0-1.32 V, 3 mismatch seeds | 0.7861 | | 0.8047 | 0.775-0.825 | V |
+| VOUT p-p at DC | same runs, over whole limit cycles | 0.010 | | 2.45 | 12 | mV |
+| start-up, POR release to within 10 mV | 0.2 and 10 mA | 0.86 | 1.00 | 1.66 | 2 | us |
+| start-up overshoot | 0.2 and 10 mA | 0.11 | 0.36 | 5.39 | 40 | mV |
+| overshoot after release at count 0 | VOUT and thresholds at final, 0.2 and 10 mA | 0 | | 26.5 | 40 | mV |
+| quiescent current from VIN | 0.2 mA, tt, gate buffers included, load and logic excluded | | 30.36 | | 60 | uA |
 | POR release, VIN rising | -40 and 125 C | 0.860 | | 0.883 | 0.70-0.93 | V |
 
-Of the 36 mean-VOUT runs, 11 print no mean: the light-load limit cycle takes
-0.7-1 us, so the 1.6 us run holds fewer than two whole cycles after the
-recovery (Known limits).
+Of the 36 mean-VOUT runs, 12 print no mean: the light-load limit cycle takes
+up to about 1.6 us, so the 1.6 us run holds fewer than two whole cycles after
+the recovery (Known limits).
 
 ### Quiescent current and temperature
 
-The quiescent current row is stated at tt, 25 C: 29.52 uA from VIN at 0.2 mA,
-of which the two comparator halves with their latches draw 28.99 uA
+The quiescent current row is stated at tt, 25 C: 30.36 uA from VIN at 0.2 mA,
+of which the two comparator halves with their latches draw 29.49 uA
 (cmp bench, same run). The gate buffers are one inverter on VIN driven from
 VDIG, so with VIN above VDIG their PMOS is not fully off and each on-unit's
 buffer carries a crow-bar current. For all 128 units at VIN 1.32 V and VDIG
@@ -95,11 +95,13 @@ condition.
 
 ### Burst mode on and off
 
-With BURST_EN = 0 (`make ripple-nlsc`, commit f6a11dd, the same top level as
-the CI run above, schematic) the ripple is 7.63 (tt), 7.77 (slow) and 7.72 mV
-(fast), against 7.41, 7.44 and 7.45 mV with burst mode on. Burst mode buys
-0.21-0.33 mV at every corner with LOCK held. The stretch target of 6 mV is not
-met.
+With the earlier comparator (440-square loads) and BURST_EN = 0
+(`make ripple-nlsc`, commit f6a11dd, schematic) the ripple was 7.63 (tt), 7.77
+(slow) and 7.72 mV (fast), against 7.41, 7.44 and 7.45 mV with burst mode on
+(CI of fe53ae6, the same top level): burst mode bought 0.21-0.33 mV at every
+corner with LOCK held. With the comparator of the run above, burst mode gives
+7.28, 7.69 and 7.37 mV; its burst-off run has not been made. The stretch target
+of 6 mV is not met.
 
 On the real-number model at tt (`make datasheet-burst-plot`, model only),
 burst mode cuts the switch toggles per ripple period to about 0.7 of those
@@ -118,11 +120,12 @@ steps until VOUT first meets it. VOUT then settles within 2 us of the release
 at every corner and both loads.
 
 When VDIG comes up 1 us after VIN (vdig_late bench), the control lines sit at
-0 V while VDIG is absent and no unit conducts. VOUT stayed at or below 0.639 V
-(slow) and 0.797 V (fast), and RST_N rose 0.464 and 0.279 us after VDIG passed
-half its level. The POR's VDIG sense trips at 0.52-0.58 V, so with VDIG rising
-slowly (20 us) the controller can leave reset before VDIG is at half its level
-(Known limits).
+0 V while VDIG is absent and no unit conducts. VOUT stayed at or below 0.531 V
+(slow) and 0.791 V (fast), and RST_N rose 0.625 and 0.395 us after VDIG passed
+half its level. The POR senses VDIG/2 against its own 0.4 V tap, so with VDIG
+returning slowly (over 10 us) the controller leaves reset at VDIG 0.856-0.876 V
+(por bench, -40 and 125 C at the three corners, same run), above half the
+highest VDIG and below the lowest.
 
 ![start-up](ds_startup.png)
 
@@ -178,15 +181,19 @@ The top-level benches above still simulate the schematic array.
 Every row that is not met or not yet measured is listed with its best figure
 in `signoff/pending`, which CI prints. In short:
 
-- The mean VOUT and the DC p-p print no figure in 11 of the 36 runs (light
+- The mean VOUT and the DC p-p print no figure in 12 of the 36 runs (light
   load), and the figures that exist come from the schematic array.
 - VOUT is sensed at the port: with 1 ohm to the load, the load sees 787 mV at
   10 mA and VIN 1.0 V.
-- Burst mode buys 0.2-0.3 mV; the 6 mV stretch target is missed, and the
+- Burst mode bought 0.2-0.3 mV with the earlier comparator and has not been
+  compared with burst mode off on the present one; the 6 mV stretch target is missed, and the
   segment's resynchronisation to a changed ripple frequency misses its bounds
   on the controller bench.
-- The comparator's preamplifier has little headroom at VIN 0.95 V and 125 C,
-  and misses its resolve and offset rows at those crossings.
+- At ff and 125 C the comparator's preamplifier pair leaves saturation at
+  VIN 0.95 V (offset -5.9 mV, kick 1.20 mV, lower trip 2.54 mV) and is a clock
+  late at VIN 1.32 V (resolve 11.1 ns); its VIN current exceeds 30 uA at ff,
+  125 C and at VIN 1.32 V (doc/crossings.md). At ss and 125 C it meets every
+  comparator row.
 - HI, LO and RST_N reach the controller through VDIG-level bridges in the
   benches, not yet through the drawn level shifter.
 - The controller's next state does not fit one 10 ns clock: in the kit's
@@ -197,4 +204,4 @@ in `signoff/pending`, which CI prints. In short:
 - The controller's self-checking bench around the model fails 12 of its 65
   checks (segment phase and size, the resynchronisation cases, the recoveries
   into 10 mA, the locked falls); the reset test leaves no output unknown.
-- The whole sign-off run takes about 95 minutes on 8 cores.
+- The whole sign-off run takes about 88 minutes on 8 cores (CI of 27803c3).

@@ -746,9 +746,22 @@ Block runs of a candidate on this machine with more ngspice jobs than cores
 hit the benches' wall-clock time-outs (60 min for a ripple run of about
 36 CPU-min), so validation runs must keep the jobs at or below the cores.
 
+The clean-clone CI of commit 27803c3, with nothing else running on the
+machine, spent 309 CPU-s per simulated us on the same 51 runs (the comparator
+changed, the decks did not): 38,606 CPU-s and 5256 s of wall time, the whole
+.ci/run 5482 s. Its dropout and load-step runs took 598-779 CPU-s where the
+CI of b61b35e took 954-1139 s for the same decks, so the 40% lay in the
+machine's load, not in the decks. Expected 35,000-39,000 CPU-s and about 80 min
+from the fe53ae6 figures; met. In the CI of b61b35e signoff started the runs in
+the order of the rows, the locked file's first, and vdig_late's two runs, last
+in signoff/tinrail.toml, began 6480 s in and ended the run alone 1000 s later;
+with its rows first among the project's they began 4008 s in, and its fast run
+still ended the run 6 min after every other (the locked rows' 51 runs come
+before it, whatever the project's order).
+
 The budget needs about half the present CPU-s per simulated us; the
-regulation runs cannot be shorter while the light-load limit cycle takes about
-0.7-1 us (pending `vout_mean`). Open (pending `cpu_budget`), with the table of
+regulation runs cannot be shorter while the light-load limit cycle takes up to
+about 1.6 us (pending `vout_mean`). Open (pending `cpu_budget`), with the table of
 `make cost-table` in the README.
 
 ## Regulation at 10 mA, VIN 1.0 V: VOUT 12.7 mV below 0.8 V
