@@ -95,9 +95,21 @@ the plant showed once at tt, VOUT held within 2 mV for a period
 not yet met.
 
 These burst-off figures come from the earlier comparator (440-square loads,
-W/L 16 pair). With the comparator of commit 27803c3 burst mode gives 7.28,
-7.69 and 7.37 mV (its CI, above); `make ripple-nlsc` has not run on that top
-level, so the two are not compared on one circuit (pending nlsc_gain).
+W/L 16 pair). On the comparator of commit 27803c3, `make ripple-nlsc`'s runs
+(`signoff sim signoff/tinrail.toml ripple --at burst=0 -j 2`, commit b34efd0,
+the same circuits, schematic, 2026-12-24) gave, over the span that each
+corner's burst-mode figure takes (one period after its LOCK in the CI of
+27803c3 to the end; benches/measure.py's peak_to_peak called on the waves by
+hand), 7.63 (tt), 7.47 (slow) and 7.53 mV (fast); the bench's own figure over
+the last two periods is 7.59, 7.47 and 7.50 mV. Burst mode, at 7.28, 7.69 and
+7.37 mV, buys 0.35 mV at tt and 0.16 mV at fast and costs 0.21 mV at slow
+(pending nlsc_gain).
+
+| corner | burst mode on (CI of 27803c3) | BURST_EN = 0, same span | on less off |
+|---|---|---|---|
+| tt | 7.28 mV | 7.63 mV | -0.35 mV |
+| slow | 7.69 mV | 7.47 mV | +0.21 mV |
+| fast | 7.37 mV | 7.53 mV | -0.16 mV |
 
 ## Real-number model
 

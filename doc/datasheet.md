@@ -100,8 +100,10 @@ With the earlier comparator (440-square loads) and BURST_EN = 0
 (slow) and 7.72 mV (fast), against 7.41, 7.44 and 7.45 mV with burst mode on
 (CI of fe53ae6, the same top level): burst mode bought 0.21-0.33 mV at every
 corner with LOCK held. With the comparator of the run above, burst mode gives
-7.28, 7.69 and 7.37 mV; its burst-off run has not been made. The stretch target
-of 6 mV is not met.
+7.28, 7.69 and 7.37 mV, and BURST_EN = 0 gives 7.63, 7.47 and 7.53 mV over the
+same spans (`make ripple-nlsc`'s runs at commit b34efd0, schematic): burst mode
+buys 0.35 mV at tt and 0.16 mV at fast and costs 0.21 mV at slow. The stretch
+target of 6 mV is not met.
 
 On the real-number model at tt (`make datasheet-burst-plot`, model only),
 burst mode cuts the switch toggles per ripple period to about 0.7 of those
@@ -185,8 +187,8 @@ in `signoff/pending`, which CI prints. In short:
   load), and the figures that exist come from the schematic array.
 - VOUT is sensed at the port: with 1 ohm to the load, the load sees 787 mV at
   10 mA and VIN 1.0 V.
-- Burst mode bought 0.2-0.3 mV with the earlier comparator and has not been
-  compared with burst mode off on the present one; the 6 mV stretch target is missed, and the
+- Burst mode buys 0.35 mV at tt and 0.16 mV at fast and costs 0.21 mV at
+  slow; the 6 mV stretch target is missed, and the
   segment's resynchronisation to a changed ripple frequency misses its bounds
   on the controller bench.
 - At ff and 125 C the comparator's preamplifier pair leaves saturation at

@@ -1039,3 +1039,29 @@ Not traced: what differs between the model and the transistors at slow, for
 example the comparators' decision delay or the gate buffers' delays, in the
 count's turning points that learning times. Open (pending `model_ripple`).
 
+## Light-load means: the limit cycle outlasts the run
+In the CI of commit 27803c3, 12 of the 36 regulation runs printed no mean, 11
+of them at 0.2 mA. Expected from the plant: a fine unit (0.076-0.14 mA) against
+a 0.2 mA load on 4.7 nF moves VOUT by 10-30 mV/us, and the loop steps one unit
+at a time, so VOUT crosses the 6 mV window in 0.2-0.6 us and a whole cycle takes
+about 0.5-1.5 us; two whole cycles after a recovery of about 0.5-1 us need 3-4
+us, against the run's 1.6 us. Two faults: the measure took the middle level
+of the cycles over the whole time after the recovery, which at light load
+includes the release dip (-11 to -15 mV, inside the 15 mV recovery band), so a
+run cycling every 0.1 us at tt, 0.2 mA, 1.32 V, sample 1 printed no mean; and
+the runs are too short.
+
+Fix (commit e308fe0, not in CI): the middle level from the second half of the
+time after the recovery (a test with a 0.1 us cycle after a -12 mV dip, which
+the old measure fails), and the 0.2 mA runs at 4.4 us. On the CI's own waves
+the new middle gives that one run its mean (5 cycles, 0.7989 V). The 18
+light-load runs at 4.4 us (`signoff sim signoff/tinrail.toml regulation
+--corner tt|slow|fast --at iload=0.2e-3 -j 6`, schematic, 2026-12-24): 17
+printed a mean, 0.7959-0.8022 V, p-p 0.05-10.05 mV; at tt and slow every run
+had its two cycles by 3.6 us (the same waves cut short); fast, VIN 1.0 V,
+sample 3 cycles every 2.4 us (-4 to +4.5 mV) and needs about 6 us. Each 4.4 us
+run cost about 1000 CPU-s, so the 18 runs add 15,000-20,000 CPU-s, which
+takes the sign-off run past CI's 120-minute stop: not landed (pending
+vout_mean, cpu_budget). The 10 mA run at slow, 1.32 V, sample 1 is still
+recovering at 1.6 us (0.3 mV per 100 ns).
+
