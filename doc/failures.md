@@ -1041,10 +1041,10 @@ count's turning points that learning times. Open (pending `model_ripple`).
 
 ## Light-load means: the limit cycle outlasts the run
 In the CI of commit 27803c3, 12 of the 36 regulation runs printed no mean, 11
-of them at 0.2 mA. Expected from the plant: a fine unit (0.076-0.14 mA) against
-a 0.2 mA load on 4.7 nF moves VOUT by 10-30 mV/us, and the loop steps one unit
-at a time, so VOUT crosses the 6 mV window in 0.2-0.6 us and a whole cycle takes
-about 0.5-1.5 us; two whole cycles after a recovery of about 0.5-1 us need 3-4
+of them at 0.2 mA. Expected from the plant: one fine unit (0.04-0.1 mA at VSD
+0.3 V over the corners, array bench) on 4.7 nF moves VOUT by 9-21 mV/us, and
+the loop steps one unit at a time, so VOUT crosses the 6 mV window in 0.3-0.7 us
+and a whole cycle takes about 0.6-1.5 us; two whole cycles after a recovery of about 0.5-1 us need 3-4
 us, against the run's 1.6 us. Two faults: the measure took the middle level
 of the cycles over the whole time after the recovery, which at light load
 includes the release dip (-11 to -15 mV, inside the 15 mV recovery band), so a
