@@ -337,8 +337,11 @@ three precomputed next states at the capturing edge (L1).
      - as listed
      - ``level_up`` is drawn and benched but not yet in the top level
        (G4); the block benches ran at the crossings (``make crossings``,
-       doc/crossings.md) and the comparator misses rows at five of them
-       (pending ``crossing_cmp_*``, doc/failures.md); the CPU budget is open
+       doc/crossings.md); with the preamplifier's 380-square loads and W/L 9
+       pair (commit 27803c3) the comparator meets every row at ss, 125 C (kept
+       as rows ``cmp_resolve_ss125`` and ``cmp_ready_ss125``) and misses rows
+       at four crossings (pending ``crossing_cmp_*``, doc/failures.md), the
+       fine unit one at ff, 125 C (``crossing_array_ff125_132``); the CPU budget is open
        (``cpu_budget``); G12's correction is the one of G1.
      - ``level_up`` bench; ``make crossings``.
    * - L1
@@ -393,10 +396,13 @@ three precomputed next states at the capturing edge (L1).
        decides only every other clock, and a 1 to 5 mA step then limit-cycles
        at 62-69 mV p-p on the controller bench's plant.
      - blocks at that crossing
-     - Rests on G14 (comparator resolve at every crossing), open. At that
-       crossing the 13.7 ns is a pulse on HI after a wrong decision, not a
-       late one (doc/failures.md, Window comparator at the crossings).
-     - ``cmp`` at slow, 125 C (pending ``crossing_cmp_ss125``).
+     - Rests on G14 (comparator resolve at every crossing). At that
+       crossing the 13.7 ns was a pulse on HI after a wrong decision, not a
+       late one (doc/failures.md, Window comparator at the crossings); the
+       preamplifier redesign of commit 27803c3 resolves there in 2.96 ns (its
+       CI). At ff, 125 C, 1.32 V the comparator still takes 11.1 ns (pending
+       ``crossing_cmp_ff125_132``).
+     - ``cmp`` at slow, 125 C (rows ``cmp_resolve_ss125``, ``cmp_ready_ss125``).
 
 Review of the level shifters and the VDIG-late deck
 ----------------------------------------------------
@@ -463,7 +469,7 @@ on only.
        returns VDIG over 10 us and row ``por_vdig_release`` holds VDIG at
        the release within 0.66-1.0 V: 0.856-0.876 V at the three corners,
        -40 and 125 C (``signoff sim signoff/tinrail.toml por``, schematic,
-       commit c4793b6). The shifted line (RST_N_V) is not in the top level
+       commit c4793b6; 0.856-0.876 V again in the CI of 27803c3). The shifted line (RST_N_V) is not in the top level
        yet (pending ``level_shift``).
      - Reviewer's POR-ladder-shifter deck at ss -40 C (0.95/1.08 V) and ff
        -40 C (1.32/1.32 V), ramps of 0.2, 2 and 20 us; ff 125 C at 20 us;
