@@ -111,6 +111,34 @@ the last two periods is 7.59, 7.47 and 7.50 mV. Burst mode, at 7.28, 7.69 and
 | slow | 7.69 mV | 7.47 mV | +0.21 mV |
 | fast | 7.37 mV | 7.53 mV | -0.16 mV |
 
+### Ripple with mismatch
+
+`make ripple-mismatch` (`signoff sim signoff/tinrail.toml ripple --corner tt,fast
+--samples 5 --at vdd=1.1 --at iload=2e-3 -j 8`, commit b34efd0, schematic,
+2026-12-24; about 2,100-2,200 CPU-s a run) gave, with 5 fixed mismatch seeds
+beside the run without mismatch ("none", equal to CI's):
+
+| corner | seed | ripple after lock |
+|---|---|---|
+| tt | none | 7.28 mV (LOCK 2.36 us, N = 8) |
+| tt | 1 | 2.20 mV (LOCK 2.23 us, N = 5) |
+| tt | 2 | 7.34 mV (LOCK 2.44 us, N = 8) |
+| tt | 3 | LOCK fell again at 4.306 us, so there is no ripple figure |
+| tt | 4 | 2.68 mV (LOCK 2.35 us, N = 6) |
+| tt | 5 | 5.06 mV (LOCK 2.32 us, N = 6) |
+| fast | none | 7.37 mV (LOCK 2.37 us, N = 5) |
+| fast | 1 | 2.98 mV (LOCK 2.27 us, N = 4) |
+| fast | 2 | 6.61 mV (LOCK 2.31 us, N = 5) |
+| fast | 3 | 9.52 mV (LOCK 2.42 us, N = 5) |
+| fast | 4 | 3.27 mV (LOCK 2.34 us, N = 4) |
+| fast | 5 | 5.46 mV (LOCK 2.41 us, N = 5) |
+
+Every locked figure is within the 12 mV row, but seed 3 at tt lost LOCK at
+4.31 us, so that run has no ripple figure. The spread, 2.2 to 9.5 mV, shows
+that the segment's cancellation depends on where the comparators' offsets put
+the window: four seeds meet the 6 mV stretch row, the runs without mismatch
+do not. Not traced further (pending ripple_mismatch).
+
 ## Real-number model
 
 `model/tinrail_model.sv` is the macro on its board in real-number SystemVerilog,
