@@ -1065,3 +1065,13 @@ takes the sign-off run past CI's 120-minute stop: not landed (pending
 vout_mean, cpu_budget). The 10 mA run at slow, 1.32 V, sample 1 is still
 recovering at 1.6 us (0.3 mV per 100 ns).
 
+
+## Ripple with mismatch: LOCK lost at tt, seed 3
+`make ripple-mismatch`'s runs (commit b34efd0, schematic, 2026-12-24) put the
+ripple after lock between 2.2 and 9.5 mV over 5 seeds at tt and fast, within
+the 12 mV row, but at tt with seed 3 LOCK rose at 2.48 us and fell again at
+4.31 us, so the run has no ripple figure. Expected beforehand: figures near
+the runs without mismatch (7.3-7.4 mV), since the offset sigma is 0.84 mV
+against a 6 mV window; the spread shows that the segment's cancellation
+depends on where the offsets put the window. Cause of the loss not traced;
+no fix yet (pending ripple_mismatch).
