@@ -113,8 +113,8 @@ the last two periods is 7.59, 7.47 and 7.50 mV. Burst mode, at 7.28, 7.69 and
 
 ### Ripple with mismatch
 
-`make ripple-mismatch` (`signoff sim signoff/tinrail.toml ripple --corner tt,fast
---samples 5 --at vdd=1.1 --at iload=2e-3 -j 8`, commit b34efd0, schematic,
+`make ripple-mismatch`'s command with `-j 8` added (`signoff sim signoff/tinrail.toml
+ripple --corner tt,fast --samples 5 --at vdd=1.1 --at iload=2e-3 -j 8`, commit b34efd0, schematic,
 2026-12-24; about 2,100-2,200 CPU-s a run) gave, with 5 fixed mismatch seeds
 beside the run without mismatch ("none", equal to CI's):
 
@@ -136,8 +136,8 @@ beside the run without mismatch ("none", equal to CI's):
 Every locked figure is within the 12 mV row, but seed 3 at tt lost LOCK at
 4.31 us, so that run has no ripple figure. The spread, 2.2 to 9.5 mV, shows
 that the segment's cancellation depends on where the comparators' offsets put
-the window: four seeds meet the 6 mV stretch row, the runs without mismatch
-do not. Not traced further (pending ripple_mismatch).
+the window: six of the ten seeded runs (three at tt, three at fast) are below
+the 6 mV stretch row's figure, the runs without mismatch are not. Not traced further (pending ripple_mismatch).
 
 ## Real-number model
 
@@ -507,5 +507,6 @@ The whole tinrail run took 5256 s and 38,606 CPU-s against the 45 minutes
 budgeted (pending `cpu_budget`; doc/failures.md has the attempts). The 51
 top-level runs that the rows ask for come to 108 simulated us; at 309 CPU-s
 per us that is 33,400 CPU-s before the block benches, against 21,600 CPU-s in
-45 minutes on 8 cores, so the budget needs the cost per us about halved. With the drawn array extracted one regulation run
+45 minutes on 8 cores, so the budget needs the cost per us about halved. With
+the drawn array extracted one regulation run
 cost 1.29 times the schematic's (pending `layout`).

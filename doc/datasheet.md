@@ -194,7 +194,9 @@ in `signoff/pending`, which CI prints. In short:
 - At ff and 125 C the comparator's preamplifier pair leaves saturation at
   VIN 0.95 V (offset -5.9 mV, kick 1.20 mV, lower trip 2.54 mV) and is a clock
   late at VIN 1.32 V (resolve 11.1 ns); its VIN current exceeds 30 uA at ff,
-  125 C and at VIN 1.32 V (doc/crossings.md). At ss and 125 C it meets every
+  125 C (35.6-44.2 uA), at tt with VIN 1.32 V (35.6 uA) and at tt with
+  best-case resistors (30.8 uA) (`make crossings` at e72fcfc, schematic,
+  doc/crossings.md). At ss and 125 C it meets every
   comparator row.
 - HI, LO and RST_N reach the controller through VDIG-level bridges in the
   benches, not yet through the drawn level shifter.

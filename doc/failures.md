@@ -1075,3 +1075,16 @@ the runs without mismatch (7.3-7.4 mV), since the offset sigma is 0.84 mV
 against a 6 mV window; the spread shows that the segment's cancellation
 depends on where the offsets put the window. Cause of the loss not traced;
 no fix yet (pending ripple_mismatch).
+
+## Burst mode costs ripple at slow with the mended comparator
+With the earlier comparator burst mode bought 0.21-0.33 mV at every corner.
+With the comparator of commit 27803c3 it gives 7.28/7.69/7.37 mV (tt/slow/fast,
+its CI) against 7.63/7.47/7.53 mV with BURST_EN = 0 over the same spans
+(`signoff sim signoff/tinrail.toml ripple --at burst=0`, commit b34efd0,
+schematic): 0.35 and 0.16 mV less at tt and fast, 0.21 mV more at slow.
+Expected beforehand: the comparator's offsets at 1.1 V moved by a fraction of
+a millivolt, so about the earlier gain at every corner. Cause at slow not
+traced (the segment's size there is N = 8, as at tt); the ripple with
+mismatch (section above) shows how strongly the gain depends on the offsets.
+No fix yet (pending nlsc_gain).
+
