@@ -45,7 +45,7 @@ holds what it does not meet.
 
 | row | limit | figure (schematic, run above) | verdict |
 |---|---|---|---|
-| ripple after lock, 2 mA, 50 mV at 1 MHz | <= 12 mV | 7.28 (tt), 7.69 (slow), 7.37 mV (fast), LOCK at 2.36-2.40 us and held to the end | met |
+| ripple after lock, 2 mA, 50 mV at 1 MHz | <= 12 mV | 7.28 (tt), 7.69 (slow), 7.37 mV (fast), LOCK at 2.36-2.40 us after a release with VOUT at 0.8 V, and held to the end | met |
 | ripple stretch | <= 6 mV | 7.28-7.69 mV | missed (stretch) |
 | mean VOUT error, ripple condition (function, function_tt) | <= 25 mV | 2.01-2.46 mV | met |
 | dropout, VIN 0.95 V, 10 mA, slow | >= 0.78 V | 0.7870 V (-40 C), 0.7877 V (125 C) | met |
@@ -407,7 +407,7 @@ the VOUT rail without its Via3) is caught by LVS.
 | VDIG | supply | 1.08-1.32 V | always-on digital supply of the controller; the POR senses it |
 | VSS | supply | 0 V | ground |
 | VOUT | output | 0.8 V | regulated output, to the package capacitor |
-| VREF | input | 1.2 V | bandgap reference, feeds the ladder only (15 uA) |
+| VREF | input | 1.2 V | bandgap reference, feeds the threshold ladder and the comparator bias |
 | CLK | input | VDIG | 100 MHz clock of the comparators and the controller |
 | BURST_EN | input | VDIG | 1 allows NLSC burst mode, 0 gives plain integral stepping |
 | LOCK | output | VDIG | burst mode locked to a learned input ripple |

@@ -65,7 +65,7 @@ the three corners and, where the row samples it, three fixed mismatch seeds.
 |---|---|---|---|---|---|---|
 | output ripple, p-p | VIN 1.1 V with 50 mV p-p at 1 MHz, 2 mA, burst mode on, after LOCK | 7.28 | 7.28 | 7.69 | 12 | mV |
 | mean VOUT error | same condition | 2.01 | 2.27 | 2.46 | 25 | mV |
-| time to LOCK after release | same condition | 2.36 | | 2.40 | 3.5 | us |
+| time to LOCK after release | same condition, released with VOUT already at 0.8 V | 2.36 | | 2.40 | 3.5 | us |
 | VOUT, dropout | VIN 0.95 V, 10 mA, slow, -40 and 125 C | 0.7870 | | 0.7877 | >= 0.78 | V |
 | undershoot | load 1 to 5 mA in 100 ns, VIN 1.1 V | 34.9 | 34.9 | 46.9 | 80 | mV |
 | overshoot after that step | same | 0.1 | 11.5 | 11.5 | 40 | mV |
@@ -76,6 +76,9 @@ the three corners and, where the row samples it, three fixed mismatch seeds.
 | overshoot after release at count 0 | VOUT and thresholds at final, 0.2 and 10 mA | 0 | | 26.5 | 40 | mV |
 | quiescent current from VIN | 0.2 mA, tt, gate buffers included, load and logic excluded | | 30.36 | | 60 | uA |
 | POR release, VIN rising | -40 and 125 C | 0.860 | | 0.883 | 0.70-0.93 | V |
+
+After a start from 0 V, burst mode begins to learn only once the 200-clock
+start window has ended, so LOCK comes later.
 
 Of the 36 mean-VOUT runs, 12 print no mean: the light-load limit cycle takes
 up to about 1.6 us, so the 1.6 us run holds fewer than two whole cycles after
@@ -120,6 +123,10 @@ present. The comparator latches clear to "VOUT below", the thresholds ramp
 behind the ladder's soft start, and the controller follows the ramp with small
 steps until VOUT first meets it. VOUT then settles within 2 us of the release
 at every corner and both loads.
+
+VREF must be present before VIN reaches the POR threshold. The threshold is a
+tap of the VREF ladder, so without VREF the POR does not hold the controller
+in reset, and VOUT rises only when VREF arrives.
 
 When VDIG comes up 1 us after VIN (vdig_late bench), the control lines sit at
 0 V while VDIG is absent and no unit conducts. VOUT stayed at or below 0.531 V
