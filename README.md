@@ -413,7 +413,8 @@ the VOUT rail without its Via3) is caught by LVS.
 | LOCK | output | VDIG | burst mode locked to a learned input ripple |
 
 A control line at 0 V means off, so an unpowered controller turns no unit on,
-and the POR holds RST_N low while VDIG is absent.
+and, with VREF present, the POR holds RST_N low while VDIG is absent. VREF must
+come before VIN (the datasheet's start-up and power sequencing).
 
 ## Files
 
